@@ -1,0 +1,48 @@
+* nahzero gain: held output at 2 and 18 mV across the shunt, two conversions
+.include $ROOT/spice/nz_drive.spice
+.include $ROOT/spice/nz_core.spice
+.include $ROOT/spice/nz_top.spice
+.include $ROOT/benches/lib/adc.spice
+
+* Supplies and common-mode reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vvcm vcm_source 0 0.55
+rvcm vcm_source vcm 1k
+
+* Clock, reset and request through kit buffers
+vclk clk_source 0 pulse(0 {vdd} 0.25u 0.2n 0.2n 0.2498u 0.5u)
+xclk clk clk_source vddd 0 sg13g2_buf_2
+vrst rst_source 0 pwl(0 0 0.1u 0 0.102u {vdd})
+xrst rst_n rst_source vddd 0 sg13g2_buf_1
+ven en_source 0 pwl(0 0 1.1u 0 1.102u {vdd} 18.1u {vdd} 18.102u 0
++ 21.1u 0 21.102u {vdd} 38.1u {vdd} 38.102u 0)
+xen en en_source vddd 0 sg13g2_buf_1
+
+* Shunt current
+* A 1 kohm source draws 0.2 mA and then 1.8 mA out of ISNS, which is 2 and
+* 18 mV on the typical shunt. The step falls in the power-down between requests.
+visns isns_source 0 pwl(0 -0.202 19.8u -0.202 20.3u -1.818)
+risns isns_source isns 1k
+vpgnd pgnd 0 0
+
+* Macro
+xtop vdda vddd 0 isns pgnd vcm clk rst_n en track ready outp outn nz_top
+
+* ADC, reset before each request reaches TRACK
+vadcrst adc_reset 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 20.2u 0 20.202u {vdd} 22u {vdd} 22.002u 0)
+xadc outp outn track adc_reset vddd 0 keep_p keep_n adc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vddd) v(en) v(ready) v(track) v(outp) v(outn) v(xtop.sns_p) v(xtop.sns_n) v(xtop.az)
+
+* The run starts from a discharged macro. In power-down the summing nodes,
+* bottom plates and CMFB control node float, and for some mismatch draws the
+* operating point then fails to converge.
+tran 20n 38.5u uic
+wrdata gain.txt v(vddd) v(en) v(ready) v(track) v(outp) v(outn) v(xtop.sns_p) v(xtop.sns_n) v(xtop.az)
+.endc
+.end

@@ -1,0 +1,119 @@
+"""Function bench figures: the error of each conversion and of the ADC, referred to the input."""
+
+import collections
+import os
+import sys
+
+import waves
+
+GAIN = 20
+READ_DELAY = 1e-6
+KEEP_DELAY = 0.25e-6
+CONVERSIONS = 2
+
+# Inputs are read this long before the AZ drive crosses half supply, because
+# the opening gate kicks the Kelvin taps and the OTA inputs as it crosses.
+SAMPLE_LEAD = 50e-9
+
+Conversion = collections.namedtuple(
+    "Conversion", "request sample track_rise ready read track_fall ready_fall")
+
+
+def last_before(times, limit, what):
+    earlier = [moment for moment in times if moment < limit]
+    if not earlier:
+        raise waves.WaveError(f"no {what} before {limit:g} s")
+    return earlier[-1]
+
+
+def first_after(times, limit):
+    later = [moment for moment in times if moment > limit]
+    return later[0] if later else None
+
+
+def logic_level(data):
+    supply = max(waves.column(data, "v(vddd)"))
+    if supply < 0.5:
+        raise waves.WaveError(f"VDDD peaks at {supply:g} V")
+    return supply / 2
+
+
+def conversions(data, sampled=True):
+    """Edges of every conversion, one for each rising edge of READY.
+
+    The sampling instant is the falling edge of the macro's own AZ drive,
+    which the decks save as v(xtop.az).
+    """
+    time = waves.column(data, "time")
+    level = logic_level(data)
+
+    def edges(name, edge):
+        return waves.crossings(time, waves.column(data, name), level, edge)
+
+    requests = edges("v(en)", "rise")
+    track_rises = edges("v(track)", "rise")
+    track_falls = edges("v(track)", "fall")
+    ready_falls = edges("v(ready)", "fall")
+    samples = edges("v(xtop.az)", "fall") if sampled else []
+
+    found = []
+    for ready in edges("v(ready)", "rise"):
+        request = last_before(requests, ready, "rising edge of EN")
+        sample = None
+        if sampled:
+            sample = last_before(samples, ready, "falling edge of AZ")
+            if sample < request:
+                raise waves.WaveError(f"AZ never fell between the request at {request:g} s and READY")
+        track_rise = last_before(track_rises, ready, "rising edge of TRACK")
+        if track_rise < max(request, sample or request):
+            raise waves.WaveError(f"TRACK rose at {track_rise:g} s, before the sampling instant")
+        read = ready + READ_DELAY
+        if read > time[-1]:
+            raise waves.WaveError(f"the run ends before the read instant {read:g} s")
+        track_fall = first_after(track_falls, ready)
+        if track_fall is not None and track_fall < read:
+            raise waves.WaveError(f"TRACK fell at {track_fall:g} s, before the read instant")
+        found.append(Conversion(request, sample, track_rise, ready, read, track_fall,
+                                first_after(ready_falls, ready)))
+    if not found:
+        raise waves.WaveError("READY never rose")
+    return found
+
+
+def difference(data, positive, negative):
+    return [high - low for high, low in zip(waves.column(data, positive), waves.column(data, negative))]
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    data = waves.read(os.path.join(folder, "function.txt"))
+    time = waves.column(data, "time")
+    found = conversions(data)
+    if len(found) != CONVERSIONS:
+        raise waves.WaveError(f"{len(found)} conversions, not {CONVERSIONS}")
+
+    output = difference(data, "v(outp)", "v(outn)")
+    kelvin = difference(data, "v(xtop.sns_p)", "v(xtop.sns_n)")
+    kept = difference(data, "v(keep_p)", "v(keep_n)")
+
+    for index, conversion in enumerate(found, 1):
+        if conversion.track_fall is None:
+            raise waves.WaveError(f"TRACK of conversion {index} never falls")
+        held = waves.value_at(time, output, conversion.read)
+        sampled = waves.value_at(time, kelvin, conversion.sample - SAMPLE_LEAD)
+        tracked = waves.value_at(time, kept, conversion.read)
+        stored = waves.value_at(time, kept, conversion.track_fall + KEEP_DELAY)
+
+        waves.figure(f"kelvin_{index}_mv", sampled * 1e3)
+        waves.figure(f"held_{index}_mv", held * 1e3)
+        waves.figure(f"err_{index}_uv", (held / GAIN - sampled) * 1e6)
+        waves.figure("err_uv", (held / GAIN - sampled) * 1e6)
+        waves.figure("adc_track_err_uv", (tracked - held) / GAIN * 1e6)
+        waves.figure("adc_kept_err_uv", (stored - held) / GAIN * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.WaveError as error:
+        sys.exit(f"function: {error}")

@@ -1,0 +1,45 @@
+* nahzero wake-up: from the request to a held output within 1 mV of its value at the end of the hold
+.include $ROOT/spice/nz_drive.spice
+.include $ROOT/spice/nz_core.spice
+.include $ROOT/spice/nz_top.spice
+.include $ROOT/benches/lib/adc.spice
+
+* Supplies and common-mode reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vvcm vcm_source 0 0.55
+rvcm vcm_source vcm 1k
+
+* Clock, reset and request through kit buffers
+vclk clk_source 0 pulse(0 {vdd} 0.25u 0.2n 0.2n 0.2498u 0.5u)
+xclk clk clk_source vddd 0 sg13g2_buf_2
+vrst rst_source 0 pwl(0 0 0.1u 0 0.102u {vdd})
+xrst rst_n rst_source vddd 0 sg13g2_buf_1
+ven en_source 0 pwl(0 0 1.1u 0 1.102u {vdd})
+xen en en_source vddd 0 sg13g2_buf_1
+
+* Full-scale shunt current, 2 mA out of ISNS from a 1 kohm source
+visns isns_source 0 -2.02
+risns isns_source isns 1k
+vpgnd pgnd 0 0
+
+* Macro
+xtop vdda vddd 0 isns pgnd vcm clk rst_n en track ready outp outn nz_top
+
+* ADC, reset before TRACK
+vadcrst adc_reset 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+xadc outp outn track adc_reset vddd 0 keep_p keep_n adc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vddd) v(en) v(ready) v(track) v(outp) v(outn) v(keep_p) v(keep_n)
+
+* The run starts from a discharged macro. In power-down the summing nodes,
+* bottom plates and CMFB control node float, and for some mismatch draws the
+* operating point then fails to converge.
+tran 20n 26.5u uic
+wrdata wakeup.txt v(vddd) v(en) v(ready) v(track) v(outp) v(outn) v(keep_p) v(keep_n)
+.endc
+.end

@@ -1,0 +1,103 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+SCRIPT = os.path.join(ROOT, "benches", "post", "startup.py")
+COLUMNS = ["time", "v(pd_a)", "v(supb)", "i(vblka)", "i(vblkb)", "i(vprobea)", "i(vprobeb)"]
+
+# PD rises with its supply over 0.5 to 1.5 us and is released at 3 us; the
+# other supply ramps from 1 us to 11 us; the run ends at 40 us
+PD_RISE = (0.5e-6, 1.5e-6)
+RELEASE = 3e-6
+RAMP = (1e-6, 11e-6)
+STOP = 40e-6
+SETTLED = 2e-6
+
+
+def current_after(start, early, switch):
+    """Bias current at `early` until `switch` after `start`, then settled; zero before start."""
+    def current(time):
+        if time < start:
+            return 0.0
+        return early if time < start + switch else SETTLED
+    return current
+
+
+def write_run(folder, current_pd, current_ramp, columns=COLUMNS, garble=False):
+    rows = []
+    for index in range(4001):
+        time = index * STOP / 4000
+        pd = 0.0 if time >= RELEASE else min(max((time - PD_RISE[0]) / (PD_RISE[1] - PD_RISE[0]), 0.0), 1.0) * 1.2
+        supply = min(max((time - RAMP[0]) / (RAMP[1] - RAMP[0]), 0.0), 1.0) * 1.2
+        rows.append([time, pd, supply, current_pd(time), current_ramp(time), 1e-6, 1e-6])
+    with open(os.path.join(folder, "startup.txt"), "w") as handle:
+        handle.write(" " + " ".join(columns) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row[:len(columns)]) + "\n")
+        if garble:
+            handle.write(" 4.1e-05 nan? 1 2 3 4 5\n")
+
+
+def run(folder):
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+class StartupTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_known_ratios(self):
+        # 5.5 us of 0.95 after the release and 6 us of 1.02 after the ramp
+        write_run(self.folder, current_after(RELEASE, 0.95 * SETTLED, 5.5e-6),
+                  current_after(RAMP[1], 1.02 * SETTLED, 6e-6))
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["ibias_ratio_pd"], 0.95, places=4)
+        self.assertAlmostEqual(figures["ibias_ratio_ramp"], 1.02, places=4)
+        self.assertAlmostEqual(figures["ibias_ratio"], 0.95, places=4)
+        self.assertAlmostEqual(figures["i_bias_ua"], 2.0, places=4)
+        self.assertAlmostEqual(figures["i_nbias_ua"], 1.0, places=4)
+
+    def test_worse_case_in_either_order(self):
+        write_run(self.folder, current_after(RELEASE, 1.03 * SETTLED, 5.5e-6),
+                  current_after(RAMP[1], 0.99 * SETTLED, 6e-6))
+        self.assertAlmostEqual(run(self.folder)[1]["ibias_ratio"], 1.03, places=4)
+        write_run(self.folder, current_after(RELEASE, 0.99 * SETTLED, 5.5e-6),
+                  current_after(RAMP[1], 1.03 * SETTLED, 6e-6))
+        self.assertAlmostEqual(run(self.folder)[1]["ibias_ratio"], 1.03, places=4)
+
+    def test_read_after_the_edges_not_from_time_zero(self):
+        # Settled 4.5 us after each edge, so a reading taken at 5 us is 1
+        write_run(self.folder, current_after(RELEASE, 0.5 * SETTLED, 4.5e-6),
+                  current_after(RAMP[1], 0.5 * SETTLED, 4.5e-6))
+        figures = run(self.folder)[1]
+        self.assertAlmostEqual(figures["ibias_ratio_pd"], 1.0, places=4)
+        self.assertAlmostEqual(figures["ibias_ratio_ramp"], 1.0, places=4)
+
+    def test_missing_file_fails(self):
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+    def test_garbled_file_fails(self):
+        write_run(self.folder, current_after(RELEASE, SETTLED, 0), current_after(RAMP[1], SETTLED, 0), garble=True)
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+    def test_missing_vector_fails(self):
+        write_run(self.folder, current_after(RELEASE, SETTLED, 0), current_after(RAMP[1], SETTLED, 0),
+                  columns=COLUMNS[:4])
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+    def test_dead_bias_fails(self):
+        write_run(self.folder, lambda time: 0.0, current_after(RAMP[1], SETTLED, 0))
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,115 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+SCRIPT = os.path.join(ROOT, "benches", "post", "supply.py")
+COLUMNS = ["time", "v(rst_n)", "v(track)", "v(ready)", "i(vvdda)", "i(vvddd)", "i(vvcm)"]
+
+# Reset released at 200 us, first clock a quarter period later, TRACK up from
+# 210 us, READY from 216 us to 226 us
+WAKE = 200e-6
+CLOCK = 200.25e-6
+TRACK = 210e-6
+READY = (216e-6, 226e-6)
+STOP = 230e-6
+
+
+def level(time, edge, until=None):
+    return 1.2 if time >= edge and (until is None or time < until) else 0.0
+
+
+def currents(time, pd_decay=None, pd_step=40e-9):
+    """ngspice branch currents, negative where a supply delivers into the macro."""
+    if time < CLOCK:
+        drift = 0.0 if pd_decay is None else pd_step * math.exp(-time / pd_decay)
+        return -(20e-9 + drift), -30e-9, -5e-9
+    if TRACK <= time < READY[1]:
+        # the VCM pin takes 2 uA back from the macro here
+        return -40e-6, -1e-6, 2e-6
+    return -100e-6, -3e-6, 0.0
+
+
+def write_run(folder, pd_decay=None, pd_step=40e-9, columns=COLUMNS, track=True, garble=False):
+    times = [index * 0.5e-6 for index in range(int(WAKE / 0.5e-6))]
+    times += [WAKE + index * 10e-9 for index in range(int((STOP - WAKE) / 10e-9) + 1)]
+    with open(os.path.join(folder, "supply.txt"), "w") as handle:
+        handle.write(" " + " ".join(columns) + "\n")
+        for time in times:
+            row = [time, level(time, WAKE), level(time, TRACK, READY[1]) if track else 0.0,
+                   level(time, READY[0], READY[1]), *currents(time, pd_decay, pd_step)]
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row[:len(columns)]) + "\n")
+        if garble:
+            handle.write(" 2.31e-04 1.2 1.2\n")
+
+
+def run(folder):
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+class SupplyTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_known_currents(self):
+        write_run(self.folder)
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["i_active_ua"], 43.0, delta=0.05)
+        self.assertAlmostEqual(figures["i_active_vdda_ua"], 40.0, delta=0.05)
+        self.assertAlmostEqual(figures["i_active_vddd_ua"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["i_active_vcm_ua"], 2.0, delta=0.01)
+        self.assertAlmostEqual(figures["i_pd_na"], 55.0, places=3)
+        self.assertAlmostEqual(figures["i_pd_vdda_na"], 20.0, places=3)
+        self.assertAlmostEqual(figures["i_pd_vddd_na"], 30.0, places=3)
+        self.assertAlmostEqual(figures["i_pd_vcm_na"], 5.0, places=3)
+
+    def test_settled_decay_is_reported(self):
+        # 40 nA decaying with 10 us is gone long before the last window
+        write_run(self.folder, pd_decay=10e-6)
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["i_pd_na"], 55.0, places=2)
+
+    def test_unsettled_decay_gives_no_pd_figure(self):
+        # With 100 us the last window still holds about 6 nA of the decay
+        write_run(self.folder, pd_decay=100e-6)
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertNotIn("i_pd_na", figures)
+        self.assertAlmostEqual(figures["i_active_ua"], 43.0, delta=0.05)
+
+    def test_slow_picoampere_drift_is_reported(self):
+        # 0.5 nA decaying with 100 us still moves, but only about 0.07 nA of it
+        # is left after the last window, under the 0.1 nA floor
+        write_run(self.folder, pd_decay=100e-6, pd_step=0.5e-9)
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["i_pd_na"], 55.0, delta=0.1)
+
+    def test_missing_file_fails(self):
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+    def test_garbled_file_fails(self):
+        write_run(self.folder, garble=True)
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+    def test_missing_vector_fails(self):
+        write_run(self.folder, columns=COLUMNS[:-1])
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+    def test_no_conversion_fails(self):
+        write_run(self.folder, track=False)
+        self.assertNotEqual(run(self.folder)[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
