@@ -17,7 +17,7 @@ endif
 LEAVES := nz_bias nz_ota nz_cmfb nz_sw
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist rtl test clean
+.PHONY: all netlist rtl test plots clean
 all: netlist rtl
 
 # Leaf netlists
@@ -40,6 +40,10 @@ rtl: build/rtl/nz_seq.vvp
 build/rtl/nz_seq.vvp: rtl/nz_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# Datasheet plots from the last whole signoff run
+plots:
+	python3 doc/plots.py build/signoff/nahzero/spec
 
 clean:
 	rm -rf build

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The common-mode loop was positive. A rise of the output common mode lifted the control node, starved stage one's PMOS loads and turned the second stage further on, so the outputs latched to a rail at the release of the preset.
+     - serious
+     - The CMFB drives half of the second-stage NMOS sinks against NBIAS (one inversion), and stage one sets its own common mode through MOS resistors onto its load gates.
+     - Stability bench: pm_cm_az_deg and pm_cm_amp_deg at every corner (85 to 99 degrees in run A), and cm_error_mv, the output common mode after the preset against VCM (1.3, 4.1 and 11.4 mV at tt, ss_cold and ff_hot).
+   * - R2
+     - At ss, 1.08 V and 0 C a minimum-length AZ transmission gate is below threshold at 0.55 V, so its pole inside the auto-zero loop falls near crossover (30 to 45 degrees of margin).
+     - serious
+     - AZ gate NMOS of L = 0.4 um, 4/0.4 um NMOS and PMOS, 2.96 kohm at ss_cold (hand run of nz_sw). AZ-mode Miller capacitors halve the auto-zero crossover and are released after the AZ gates open.
+     - Stability bench, AZ case with the real gate and the AZ-mode capacitors, ADC attached and detached: pm_az_deg 80.7 degrees at worst (run A). The offset bench measures the remaining charge mismatch.
+   * - R3
+     - At ss_cold with wcs passives the amplify phase was 5 time constants, so the output at READY was still 0.7% short, and the ADC kick and the pair's Cgd were missing from the gain budget.
+     - serious
+     - AZ 2 us, SAMPLE 0.5 us, AMP 6 us, READY still within 15 us, a DC gain of about 80 dB, and gain, offset and function read at READY + 1 us.
+     - Gain bench at every corner (19.957 at worst in run A) and the function bench.
+   * - R4
+     - The bench's NMOS ADC switch could not pass 0.75 V at ss_cold, so the 1 pF charged over tens of microseconds and the wake-up and pm_amp rows were judged with the load effectively missing.
+     - serious
+     - The bench's ADC is a transmission gate of L = 0.4 um driven by TRACK through kit cells.
+     - Function and wake-up benches print the ADC's tracking error at the read instant (under 0.03 uV referred to the input in run A).
+   * - R5
+     - A minimum-length PMOS header sized for 10 mV drop leaks 80 to 90 nA at ff_hot, against 100 nA for the macro.
+     - serious
+     - Headers of L = 0.4 um, still sized for about 10 mV drop.
+     - Supply bench at ff_hot with the gated rails started at 0 V: 16.3 nA from VDDA of 57.9 nA in all (run A).
+   * - R6
+     - Header and power-down gates driven from VDDD while the headers sit on VDDA. With VDDD 0.24 V below VDDA a header leaks about 18 uA.
+     - serious
+     - The two inverters of the power-down drive run on VDDA (nz_drive).
+     - The crossing run with VDDD 0.1 V below VDDA at ff_hot belongs with the corner runs and is listed in the pending list. A first hand run of the supply bench gave 52.9 nA, but the sequencer's bridge then still drove its high level at VDDA, so that run does not yet stress the first VDDA inverter.
+   * - R7
+     - A one-cycle EN pulse, or EN falling before HOLD, raised READY for one cycle, and reset release was not synchronised.
+     - minor
+     - EN is a level and any state with EN low heads for OFF. Reset asserts at once and releases through two flops on CLK.
+     - The sequencer bench, not built yet and listed.
+   * - R8
+     - Gates held low in power-down would have closed every PMOS half and tied VCM to the unpowered outputs.
+     - minor
+     - Every switch is open in OFF and DONE (NMOS gates low, PMOS gates high).
+     - The supply bench's VCM current in power-down (4.1 nA at ff_hot). The output word check belongs to the sequencer bench, not built yet.
+   * - R9
+     - The sign is set by wiring: SNS_P's Cs must go to INN, whose AZ gate and Cf go to OUTP.
+     - minor
+     - nz_sw is wired so.
+     - The gain row, which reads -20 if swapped, and the planted fault crossed_kelvin_inputs, which swaps the inputs at the bottom-plate switches and fails that row.
+   * - R10
+     - The shunt reaches about 12.9 ohm at wcs and 70 C, so 2 mA gives 26 mV and 0.29 to 0.81 V per side.
+     - minor
+     - Outputs linear over 0.28 to 0.82 V per side.
+     - A hand run of the function bench at tt, 70 C and wcs passives held 499 mV with -59 uV of error. The recorded crossing run is listed as pending.
+   * - R11
+     - A planted fault aimed at the offset row would rerun 90 samples.
+     - minor
+     - No fault is aimed at the offset row. The circuit fault is aimed at the gain row.
+     - The [[fault]] entry in the configuration.
+   * - R12
+     - A CMFB refresh edge near the sampling instant kicks the stored charge.
+     - minor
+     - Refresh stops after the first two clocks of AZ, 1.5 us before the sampling instant.
+     - The offset bench measures what remains. The edge order belongs to the sequencer bench, not built yet.
+   * - R13
+     - A switch PMOS whose n-well sat on a gated rail would see VCM on its p+ diffusion with the well at 0 V in power-down.
+     - minor
+     - Every switch PMOS n-well is on ungated VDDA.
+     - The supply bench prints the VCM pin current in power-down, i_pd_vcm_na (4.1 nA at ff_hot).
+   * - R14
+     - The power-down budget covered VDDA only. At ff_hot some fifteen kit drivers on VDDD leak 2 to 3 nA each, and the VCM switches leak into the collapsed outputs, so the macro could draw well over the limit while i_pd_na printed 20 nA.
+     - serious
+     - i_pd_na is the whole OFF current from VDDA, from the drivers' VDDD and into VCM, with every driver present. VCM-side NMOS are kept at 0.3 um wide.
+     - Supply bench at ff_hot: 16.3 nA VDDA, 37.6 nA VDDD, 4.1 nA VCM, 57.9 nA in all (run A). i_active_ua is defined the same way.
+   * - R15
+     - TRACK fell on the edge that powered the OTA down, so an ADC that samples on the fall of TRACK took a collapsing output.
+     - serious
+     - A RELEASE state lowers TRACK and READY one clock before the power-down, both when EN falls in AMP or HOLD and at the end of the read window.
+     - Function bench: adc_kept_err_uv, the voltage the ADC keeps after TRACK falls against the held output, within 20 uV referred to the input at every corner (run A).
+   * - R16
+     - READY stayed high as long as EN did, while the held value droops and the CMFB is not refreshed, so a late read could be far off.
+     - minor
+     - READY falls 20 clocks (10 us) after it rises, and the macro powers down until EN falls. The read window is stated in the pin table.
+     - The wake-up bench takes its final value at the end of that window (hold droop under 0.04 mV in run A). The timeout check belongs to the sequencer bench, not built yet.
+   * - R17
+     - With the cell's negative terminal on ISNS and the converter grounded, as the pin text suggested, the current flows out of ISNS and the output reads -400 mV at 2 mA.
+     - serious
+     - SNS_P is the Kelvin tap at the PGND end and SNS_N the one at the ISNS end, and the datasheet shows the whole cell, converter and shunt loop.
+     - The function bench uses that loop (cell negative terminal on ISNS, load to VSS) and reads +13.2 and +19.6 mV across the taps at tt with errors under 50 uV.

@@ -1,0 +1,76 @@
+"""Datasheet plots from a signoff run folder (make plots, after signoff run or sim)."""
+
+import cmath
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import stability  # noqa: E402
+import waves  # noqa: E402
+
+
+def function_plot(folder, target):
+    data = waves.read(os.path.join(folder, "function.txt"))
+    time = [t * 1e6 for t in waves.column(data, "time")]
+    outp, outn = waves.column(data, "v(outp)"), waves.column(data, "v(outn)")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2),
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(time, outp, label="OUTP")
+    top.plot(time, outn, label="OUTN")
+    top.plot(time, [p - n for p, n in zip(outp, outn)], label="OUTP - OUTN")
+    top.set_ylabel("V")
+    top.legend(loc="upper right", fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.plot(time, waves.column(data, "v(track)"), label="TRACK")
+    bottom.plot(time, waves.column(data, "v(ready)"), label="READY")
+    bottom.plot(time, waves.column(data, "v(en)"), label="EN", linestyle=":")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.legend(loc="upper right", fontsize=8, ncol=3)
+    bottom.grid(alpha=0.3)
+    figure.suptitle("Two conversions at tt: near the maximum power point, then near 2 mA", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def loop_plot(folder, target):
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2))
+    for name, label in (("az_attached", "AZ, ADC attached"), ("az_detached", "AZ, ADC detached"),
+                        ("amp", "AMP, ADC attached")):
+        voltage_run = waves.read(os.path.join(folder, f"stability_{name}_dm_v.txt"))
+        current_run = waves.read(os.path.join(folder, f"stability_{name}_dm_i.txt"))
+        frequency, gain = stability.loop_gain(voltage_run, current_run, "dm")
+        magnitude.semilogx(frequency, [20 * math.log10(abs(g)) for g in gain], label=label)
+        phase.semilogx(frequency, [math.degrees(cmath.phase(g)) for g in gain], label=label)
+    magnitude.axhline(0, color="grey", linewidth=0.8)
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.legend(fontsize=8)
+    magnitude.grid(alpha=0.3, which="both")
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.grid(alpha=0.3, which="both")
+    figure.suptitle("Differential loop gain at tt, Tian probes at the OTA outputs", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: plots.py SIGNOFF_SPEC_FOLDER")
+    spec = sys.argv[1]
+    function_plot(os.path.join(spec, "function", "tt"), os.path.join(ROOT, "doc", "function_tt.png"))
+    loop_plot(os.path.join(spec, "stability", "tt"), os.path.join(ROOT, "doc", "loop_gain_tt.png"))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.WaveError as error:
+        sys.exit(f"plots: {error}")
