@@ -13,7 +13,7 @@
 Xtrack1 track_b track vdd vss sg13g2_inv_1
 Xtrack2 track_n track_b vdd vss sg13g2_inv_2
 Xtrack3 track_p track_n vdd vss sg13g2_inv_2
-Xreset1 reset_n reset vdd vss sg13g2_buf_1
+Xreset1 reset_gate reset vdd vss sg13g2_buf_1
 
 * Sampling gates
 Xgate_np in_p track_n keep_p vss sg13_lv_nmos w=6u l=0.4u ng=2
@@ -30,8 +30,8 @@ Xdummy_nn keep_n track_p keep_n vss sg13_lv_nmos w=3u l=0.4u ng=1
 Xdummy_pn keep_n track_n keep_n vdd sg13_lv_pmos w=5u l=0.4u ng=1
 
 * Reset to 0 V
-Xreset_p keep_p reset_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xreset_n keep_n reset_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xreset_p keep_p reset_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xreset_n keep_n reset_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Sampling capacitors
 Chold_p keep_p vss 1p
