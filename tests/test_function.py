@@ -1,8 +1,10 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import high, run_post, write_wrdata  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "benches", "post", "function.py")
@@ -12,10 +14,6 @@ US = 1e-6
 
 NAMES = ["time", "v(vddd)", "v(en)", "v(ready)", "v(track)", "v(outp)", "v(outn)",
          "v(keep_p)", "v(keep_n)", "v(xtop.sns_p)", "v(xtop.sns_n)", "v(xtop.az)", "i(vpgnd)"]
-
-
-def high(moment, windows):
-    return 1.2 if any(start <= moment < stop for start, stop in windows) else 0.0
 
 
 def conversion_waves(cases):
@@ -50,19 +48,12 @@ def conversion_waves(cases):
 
 
 def write(folder, rows, names=NAMES):
-    with open(os.path.join(folder, "function.txt"), "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+    write_wrdata(os.path.join(folder, "function.txt"), names, rows)
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    code, figures = run_post(SCRIPT, folder)
+    return code, figures
 
 
 class FunctionTest(unittest.TestCase):

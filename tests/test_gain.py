@@ -1,8 +1,10 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import high, last_values, run_post, write_wrdata  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "benches", "post", "gain.py")
@@ -12,10 +14,6 @@ US = 1e-6
 
 NAMES = ["time", "v(vddd)", "v(en)", "v(ready)", "v(track)", "v(outp)", "v(outn)",
          "v(xtop.sns_p)", "v(xtop.sns_n)", "v(xtop.az)"]
-
-
-def high(moment, windows):
-    return 1.2 if any(start <= moment < stop for start, stop in windows) else 0.0
 
 
 def gain_waves(inputs, gain, offset):
@@ -42,17 +40,13 @@ def gain_waves(inputs, gain, offset):
     return rows
 
 
-def write(folder, rows):
-    with open(os.path.join(folder, "gain.txt"), "w") as handle:
-        handle.write(" " + " ".join(NAMES) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+def write(folder, rows, names=NAMES):
+    write_wrdata(os.path.join(folder, "gain.txt"), names, rows)
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    code, figures = run_post(SCRIPT, folder)
+    return code, last_values(figures)
 
 
 class GainTest(unittest.TestCase):

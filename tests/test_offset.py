@@ -1,8 +1,10 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import high, last_values, run_post, write_wrdata  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "benches", "post", "offset.py")
@@ -12,10 +14,6 @@ US = 1e-6
 
 NAMES = ["time", "v(vddd)", "v(en)", "v(ready)", "v(track)", "v(outp)", "v(outn)",
          "v(xtop.sns_p)", "v(xtop.sns_n)", "v(xtop.az)", "v(xtop.xcore.inp)", "v(xtop.xcore.inn)"]
-
-
-def high(moment, windows):
-    return 1.2 if any(start <= moment < stop for start, stop in windows) else 0.0
 
 
 def offset_waves(offset, raw, kelvin=1e-6):
@@ -37,17 +35,13 @@ def offset_waves(offset, raw, kelvin=1e-6):
     return rows
 
 
-def write(folder, rows):
-    with open(os.path.join(folder, "offset.txt"), "w") as handle:
-        handle.write(" " + " ".join(NAMES) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+def write(folder, rows, names=NAMES):
+    write_wrdata(os.path.join(folder, "offset.txt"), names, rows)
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    code, figures = run_post(SCRIPT, folder)
+    return code, last_values(figures)
 
 
 class OffsetTest(unittest.TestCase):

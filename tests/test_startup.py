@@ -1,8 +1,10 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import last_values, run_post  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SCRIPT = os.path.join(ROOT, "benches", "post", "startup.py")
@@ -42,12 +44,8 @@ def write_run(folder, current_pd, current_ramp, columns=COLUMNS, garble=False):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    code, figures = run_post(SCRIPT, folder)
+    return code, last_values(figures)
 
 
 class StartupTest(unittest.TestCase):

@@ -1,9 +1,11 @@
 import math
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import last_values, run_post  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SCRIPT = os.path.join(ROOT, "benches", "post", "supply.py")
@@ -47,12 +49,8 @@ def write_run(folder, pd_decay=None, pd_step=40e-9, columns=COLUMNS, track=True,
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    code, figures = run_post(SCRIPT, folder)
+    return code, last_values(figures)
 
 
 class SupplyTest(unittest.TestCase):

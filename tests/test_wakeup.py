@@ -1,8 +1,10 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from postrun import high, last_values, run_post, write_wrdata  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "benches", "post", "wakeup.py")
@@ -12,10 +14,6 @@ US = 1e-6
 FINAL = 0.4
 
 NAMES = ["time", "v(vddd)", "v(en)", "v(ready)", "v(track)", "v(outp)", "v(outn)", "v(keep_p)", "v(keep_n)"]
-
-
-def high(moment, windows):
-    return 1.2 if any(start <= moment < stop for start, stop in windows) else 0.0
 
 
 def settling(moment, spike):
@@ -48,17 +46,13 @@ def wakeup_waves(spike=None, ready_end=25.75 * US):
     return rows
 
 
-def write(folder, rows):
-    with open(os.path.join(folder, "wakeup.txt"), "w") as handle:
-        handle.write(" " + " ".join(NAMES) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+def write(folder, rows, names=NAMES):
+    write_wrdata(os.path.join(folder, "wakeup.txt"), names, rows)
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    code, figures = run_post(SCRIPT, folder)
+    return code, last_values(figures)
 
 
 class WakeupTest(unittest.TestCase):

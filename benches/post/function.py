@@ -84,13 +84,18 @@ def difference(data, positive, negative):
     return [high - low for high, low in zip(waves.column(data, positive), waves.column(data, negative))]
 
 
-def main():
+def load(bench, count, sampled=True):
+    """Read BENCH.txt from the run folder and find its conversions, which must number count."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = waves.read(os.path.join(folder, "function.txt"))
-    time = waves.column(data, "time")
-    found = conversions(data)
-    if len(found) != CONVERSIONS:
-        raise waves.WaveError(f"{len(found)} conversions, not {CONVERSIONS}")
+    data = waves.read(os.path.join(folder, f"{bench}.txt"))
+    found = conversions(data, sampled)
+    if len(found) != count:
+        raise waves.WaveError(f"{len(found)} conversions, not {count}")
+    return data, waves.column(data, "time"), found
+
+
+def main():
+    data, time, found = load("function", CONVERSIONS)
 
     output = difference(data, "v(outp)", "v(outn)")
     kelvin = difference(data, "v(xtop.sns_p)", "v(xtop.sns_n)")

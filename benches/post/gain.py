@@ -1,22 +1,16 @@
 """Gain bench figure: slope of the held output against the Kelvin voltage."""
 
-import os
 import sys
 
 import waves
-from function import GAIN, SAMPLE_LEAD, conversions, difference
+from function import GAIN, SAMPLE_LEAD, difference, load
 
 CONVERSIONS = 2
 LEAST_STEP = 1e-3
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = waves.read(os.path.join(folder, "gain.txt"))
-    time = waves.column(data, "time")
-    found = conversions(data)
-    if len(found) != CONVERSIONS:
-        raise waves.WaveError(f"{len(found)} conversions, not {CONVERSIONS}")
+    data, time, found = load("gain", CONVERSIONS)
 
     output = difference(data, "v(outp)", "v(outn)")
     kelvin = difference(data, "v(xtop.sns_p)", "v(xtop.sns_n)")

@@ -1,20 +1,13 @@
 """Offset bench figures: input offset after auto-zero, and the OTA's own offset during it."""
 
-import os
 import sys
 
 import waves
-from function import GAIN, SAMPLE_LEAD, conversions, difference
+from function import GAIN, SAMPLE_LEAD, difference, load
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = waves.read(os.path.join(folder, "offset.txt"))
-    time = waves.column(data, "time")
-    found = conversions(data)
-    if len(found) != 1:
-        raise waves.WaveError(f"{len(found)} conversions, not one")
-    conversion = found[0]
+    data, time, (conversion,) = load("offset", 1)
 
     output = difference(data, "v(outp)", "v(outn)")
     kelvin = difference(data, "v(xtop.sns_p)", "v(xtop.sns_n)")

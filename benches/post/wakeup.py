@@ -1,10 +1,9 @@
 """Wake-up bench figures: time from the request until the held output stays within 1 mV of its final value."""
 
-import os
 import sys
 
 import waves
-from function import GAIN, conversions, difference
+from function import GAIN, difference, load
 
 BAND = 1e-3
 
@@ -14,13 +13,7 @@ BEFORE_RELEASE = 20e-9
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = waves.read(os.path.join(folder, "wakeup.txt"))
-    time = waves.column(data, "time")
-    found = conversions(data, sampled=False)
-    if len(found) != 1:
-        raise waves.WaveError(f"{len(found)} conversions, not one")
-    conversion = found[0]
+    data, time, (conversion,) = load("wakeup", 1, sampled=False)
     if conversion.ready_fall is None:
         raise waves.WaveError("READY never falls, so the hold has no end")
 
