@@ -81,13 +81,13 @@ Both plots are made by `make plots` (doc/plots.py) from the run folders of run A
 
 ## Design
 
-**Bias (nz_bias).** A beta multiplier sets about 1 µA in a 2/1 µm NMOS diode (NBIAS). Its 4:1 pair runs over four rppd segments, because rppd's small temperature coefficient keeps gm flat from 0 to 70 C, and an NMOS cascode holds the drains of the pair so the current moves only about 3% over the supply range. A start-up pull-up on ungated VDDA injects current until the cascode node shows the loop conducting, and then draws under 0.07 µA. PD pulls NBIAS to VSS and PDB pulls PBIAS to VDDA, which also gives start-up a known zero-current state. The block draws 2.0 µA at tt.
+**Bias (nz_bias).** A beta multiplier sets about 1 µA in a 2/1 µm NMOS diode (NBIAS). Its 4:1 pair runs over four rppd segments, because rppd's small temperature coefficient keeps gm flat from 0 to 70 C, and an NMOS cascode holds the drains of the pair so the current moves only about 3% over the supply range. A start-up pull-up on ungated VDDA injects current until the cascode node shows the loop conducting, and then draws under 0.07 µA (48, 32 and 62 nA at tt, ss_cold and ff_hot, hand runs of the block). PD pulls NBIAS to VSS and PDB pulls PBIAS to VDDA, which also gives start-up a known zero-current state. The block draws 2.0 µA at tt (startup bench, run A).
 
-**OTA (nz_ota).** A fully differential two-stage Miller amplifier with a cascoded NMOS input pair of L = 1 µm, a PMOS common-source second stage and cascoded NMOS sinks. Stage one sets its own common mode through long NMOS resistors across its outputs onto its load gates. The CMFB drives half of the second-stage sinks, which gives the common-mode loop one inversion. Cc is 1.84 pF with a 7.3 kΩ rppd nulling resistor. In SETTLE and AZ an equal capacitor is switched in beside each Cc, which halves the auto-zero crossover to 2.8 MHz at tt. It is released on the falling edge of SAMPLE, after the AZ gates have opened. DC gain is about 80 dB, and stays above 74 dB from 0.22 to 0.88 V per side at tt and from 0.26 to 0.84 V at ff_hot (open-loop hand runs of the block with an ideal 1 µA reference). The PMOS header of L = 0.4 µm drops about 10 mV at 39 µA.
+**OTA (nz_ota).** A fully differential two-stage Miller amplifier with a cascoded NMOS input pair of L = 1 µm, a PMOS common-source second stage and cascoded NMOS sinks. Stage one sets its own common mode through long NMOS resistors across its outputs onto its load gates. The CMFB drives half of the second-stage sinks, which gives the common-mode loop one inversion. Cc is 1.84 pF with a 7.3 kΩ rppd nulling resistor. In SETTLE and AZ an equal capacitor is switched in beside each Cc, which halves the auto-zero crossover to 2.8 MHz at tt. It is released on the falling edge of SAMPLE, after the AZ gates have opened. DC gain is about 80 dB, and stays above 74 dB from 0.22 to 0.88 V per side at tt and from 0.26 to 0.84 V at ff_hot (open-loop hand runs of the block with an ideal 1 µA reference). The PMOS header of L = 0.4 µm drops 9.6 mV at the 39 µA it carries at tt (a hand run of the stability bench).
 
 **CMFB (nz_cmfb).** Hold capacitors of 198 fF sit between each output and the control node CMC. Refresh capacitors of 50 fF alternate between VCM and NBIAS (P1) and the outputs and CMC (P2). The preset in SETTLE puts CMC at NBIAS and both outputs at VCM, so the loop starts converged.
 
-**Switch network (nz_sw).** Cs is 20 unit cap_cmim of about 100 fF per side and Cf one unit, with the top plate toward the OTA input. The bottom-plate input switches are 1/0.13 µm NMOS with half-size dummies, and the bottom plates are shorted in AMP, so the OTA input common mode does not move. The AZ gates join each OTA input to its opposite output. Each is a transmission gate of 4/0.4 µm NMOS and PMOS with half-size dummies, 2.96 kΩ at ss_cold where the architecture allows 4 kΩ. Every switch PMOS has its n-well on ungated VDDA, so no junction at VCM or at a capacitor plate forward-biases into a gated rail in power-down.
+**Switch network (nz_sw).** Cs is 20 unit cap_cmim of about 100 fF per side and Cf one unit, with the top plate toward the OTA input. The bottom-plate input switches are 1/0.13 µm NMOS with half-size dummies, and the bottom plates are shorted in AMP, so the OTA input common mode does not move. The AZ gates join each OTA input to its opposite output. Each is a transmission gate of 4/0.4 µm NMOS and PMOS with half-size dummies, 2.96 kΩ at ss_cold in a hand run of the block, against a budget of 4 kΩ inside the auto-zero loop. Every switch PMOS has its n-well on ungated VDDA, so no junction at VCM or at a capacitor plate forward-biases into a gated rail in power-down.
 
 **Drivers (nz_drive).** Kit sg13g2 inverters on VDDD make each switch gate and its complement. The two inverters of the power-down drive run on VDDA, so a VDDD below VDDA cannot leave a header half open.
 
