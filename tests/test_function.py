@@ -52,8 +52,7 @@ def write(folder, rows, names=NAMES):
 
 
 def run(folder):
-    code, figures = run_post(SCRIPT, folder)
-    return code, figures
+    return run_post(SCRIPT, folder)
 
 
 class FunctionTest(unittest.TestCase):
