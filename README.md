@@ -57,7 +57,7 @@ The tests, of the project's own measurements and of the committed netlists:
 
     make test
 
-`.ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took 219 s on 8 cores in the last CI run.
+`.ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took 233 s on 8 cores in the last CI run.
 
 ## Requirements
 
