@@ -6,16 +6,16 @@
 
 * Supplies and common-mode reference
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vvcm vcm_source 0 0.55
 rvcm vcm_source vcm 1k
 
 * Clock, reset and request through kit buffers
-vclk clk_source 0 pulse(0 {vdd} 0.25u 0.2n 0.2n 0.2498u 0.5u)
+vclk clk_source 0 pulse(0 {vddd} 0.25u 0.2n 0.2n 0.2498u 0.5u)
 xclk clk clk_source vddd 0 sg13g2_buf_2
-vrst rst_source 0 pwl(0 0 0.1u 0 0.102u {vdd})
+vrst rst_source 0 pwl(0 0 0.1u 0 0.102u {vddd})
 xrst rst_n rst_source vddd 0 sg13g2_buf_1
-ven en_source 0 pwl(0 0 0.3u 0 0.302u {vdd})
+ven en_source 0 pwl(0 0 0.3u 0 0.302u {vddd})
 xen en en_source vddd 0 sg13g2_buf_1
 
 * Shunt at zero current, ISNS held at ground through the source resistance
@@ -26,7 +26,7 @@ vpgnd pgnd 0 0
 xtop vdda vddd 0 isns pgnd vcm clk rst_n en track ready outp outn nz_top
 
 * ADC, reset before TRACK
-vadcrst adc_reset 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+vadcrst adc_reset 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
 xadc outp outn track adc_reset vddd 0 keep_p keep_n adc
 
 .control

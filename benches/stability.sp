@@ -15,7 +15,7 @@
 * Supplies and references
 * VCM comes from the system through 1 kohm with 10 pF of decoupling.
 vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
+vvddd vddd 0 {vddd}
 vvcm vcm_src 0 0.55
 rvcm vcm_src vcm 1k
 cvcm vcm 0 10p
@@ -31,24 +31,24 @@ icell isns 0 1m
 * SETTLE starts at t0, AZ at t0+5u, SAMPLE at t0+7u and AMP at t0+7.5u. Each
 * source also has a DC level, which the AC cases set to the mode under test.
 .param t0=1u
-vseq_pd seq_pd 0 dc 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
-vseq_az seq_az 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+7u} {vdd} {t0+7u+1n} 0)
-vseq_smp seq_smp 0 dc 0 pwl(0 0 {t0+0.25u} 0 {t0+0.25u+1n} {vdd} {t0+7.25u} {vdd} {t0+7.25u+1n} 0)
-vseq_amp seq_amp 0 dc 0 pwl(0 0 {t0+7.5u} 0 {t0+7.5u+1n} {vdd})
-vseq_pre seq_pre 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+2u} {vdd} {t0+2u+1n} 0)
-vseq_p1 seq_p1 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+2.5u} {vdd} {t0+2.5u+1n} 0
-+ {t0+4u} 0 {t0+4u+1n} {vdd} {t0+4.5u} {vdd} {t0+4.5u+1n} 0
-+ {t0+7.5u} 0 {t0+7.5u+1n} {vdd} {t0+8u} {vdd} {t0+8u+1n} 0
-+ {t0+9.5u} 0 {t0+9.5u+1n} {vdd} {t0+10u} {vdd} {t0+10u+1n} 0
-+ {t0+11.5u} 0 {t0+11.5u+1n} {vdd} {t0+12u} {vdd} {t0+12u+1n} 0)
-vseq_p2 seq_p2 0 dc 0 pwl(0 0 {t0+3u} 0 {t0+3u+1n} {vdd} {t0+3.5u} {vdd} {t0+3.5u+1n} 0
-+ {t0+5u} 0 {t0+5u+1n} {vdd} {t0+5.5u} {vdd} {t0+5.5u+1n} 0
-+ {t0+8.5u} 0 {t0+8.5u+1n} {vdd} {t0+9u} {vdd} {t0+9u+1n} 0
-+ {t0+10.5u} 0 {t0+10.5u+1n} {vdd} {t0+11u} {vdd} {t0+11u+1n} 0
-+ {t0+12.5u} 0 {t0+12.5u+1n} {vdd} {t0+13u} {vdd} {t0+13u+1n} 0)
-vseq_track seq_track 0 dc 0 pwl(0 0 {t0+7.5u} 0 {t0+7.5u+1n} {vdd})
+vseq_pd seq_pd 0 dc 0 pwl(0 {vddd} {t0} {vddd} {t0+1n} 0)
+vseq_az seq_az 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vddd} {t0+7u} {vddd} {t0+7u+1n} 0)
+vseq_smp seq_smp 0 dc 0 pwl(0 0 {t0+0.25u} 0 {t0+0.25u+1n} {vddd} {t0+7.25u} {vddd} {t0+7.25u+1n} 0)
+vseq_amp seq_amp 0 dc 0 pwl(0 0 {t0+7.5u} 0 {t0+7.5u+1n} {vddd})
+vseq_pre seq_pre 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vddd} {t0+2u} {vddd} {t0+2u+1n} 0)
+vseq_p1 seq_p1 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vddd} {t0+2.5u} {vddd} {t0+2.5u+1n} 0
++ {t0+4u} 0 {t0+4u+1n} {vddd} {t0+4.5u} {vddd} {t0+4.5u+1n} 0
++ {t0+7.5u} 0 {t0+7.5u+1n} {vddd} {t0+8u} {vddd} {t0+8u+1n} 0
++ {t0+9.5u} 0 {t0+9.5u+1n} {vddd} {t0+10u} {vddd} {t0+10u+1n} 0
++ {t0+11.5u} 0 {t0+11.5u+1n} {vddd} {t0+12u} {vddd} {t0+12u+1n} 0)
+vseq_p2 seq_p2 0 dc 0 pwl(0 0 {t0+3u} 0 {t0+3u+1n} {vddd} {t0+3.5u} {vddd} {t0+3.5u+1n} 0
++ {t0+5u} 0 {t0+5u+1n} {vddd} {t0+5.5u} {vddd} {t0+5.5u+1n} 0
++ {t0+8.5u} 0 {t0+8.5u+1n} {vddd} {t0+9u} {vddd} {t0+9u+1n} 0
++ {t0+10.5u} 0 {t0+10.5u+1n} {vddd} {t0+11u} {vddd} {t0+11u+1n} 0
++ {t0+12.5u} 0 {t0+12.5u+1n} {vddd} {t0+13u} {vddd} {t0+13u+1n} 0)
+vseq_track seq_track 0 dc 0 pwl(0 0 {t0+7.5u} 0 {t0+7.5u+1n} {vddd})
 vseq_ready seq_ready 0 0
-vadc_reset adc_reset_src 0 dc 0 pwl(0 {vdd} {t0+7.4u} {vdd} {t0+7.4u+1n} 0)
+vadc_reset adc_reset_src 0 dc 0 pwl(0 {vddd} {t0+7.4u} {vddd} {t0+7.4u+1n} 0)
 
 xdrive vdda vddd 0 seq_pd seq_az seq_smp seq_amp seq_pre seq_p1 seq_p2 seq_track seq_ready
 + pd pdb az azb smp smpb amp ampb pre preb p1 p1b p2 p2b track ready nz_drive
@@ -119,7 +119,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Wake-up to the end of AMP
-save v(outp) v(outn) v(inp) v(inn) v(cmc) v(vcm) v(vdda) v(nbias)
+save v(outp) v(outn) v(inp) v(inn) v(cmc) v(vcm) v(vddd) v(nbias)
 tran 2n 14.5u
 wrdata stability_tran.txt v(outp) v(outn) v(inp) v(inn) v(cmc) v(vcm) v(nbias)
 
@@ -127,13 +127,13 @@ wrdata stability_tran.txt v(outp) v(outn) v(inp) v(inn) v(cmc) v(vcm) v(nbias)
 * The transient is resampled at its 2 ns step, so the two instants are plain
 * indices. Vectors die with their plot, so each level is kept as a variable.
 * The post script checks the AC operating points against these instants.
-linearize v(outp) v(outn) v(inp) v(inn) v(cmc) v(vdda)
+linearize v(outp) v(outn) v(inp) v(inn) v(cmc) v(vddd)
 let step = time[1] - time[0]
 let index = floor(7.9u / step + 0.5)
 set ataz = "$&index"
 let index = floor(14.5u / step + 0.5)
 set atamp = "$&index"
-let level = v(vdda)[0]
+let level = v(vddd)[0]
 set supply = "$&level"
 foreach node outp outn inp inn cmc
   let level = v({$node})[$ataz]

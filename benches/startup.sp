@@ -7,8 +7,8 @@
 * the bias block's own VDDA behind a 0 V meter. The sequencer word is that of
 * bias settling: AZ high, SMP high half a clock later, and PRE with P1 for the
 * first 2 us. Refresh is left off, so only the start-up moves NBIAS.
-.subckt settle_load VDDA VSS SEQ_PD SEQ_AZ SEQ_SMP SEQ_PRE PD PDB NBIAS PBIAS VCM
-xdrive VDDA VDDA VSS SEQ_PD SEQ_AZ SEQ_SMP VSS SEQ_PRE SEQ_PRE VSS VSS VSS
+.subckt settle_load VDDA VDDD VSS SEQ_PD SEQ_AZ SEQ_SMP SEQ_PRE PD PDB NBIAS PBIAS VCM
+xdrive VDDA VDDD VSS SEQ_PD SEQ_AZ SEQ_SMP VSS SEQ_PRE SEQ_PRE VSS VSS VSS
 + PD PDB AZ AZB SMP SMPB AMP AMPB PRE PREB P1 P1B P2 P2B TRACK READY nz_drive
 xcore VDDA VSS PD SNS_P SNS_N OUTP OUTN VCM NBIAS PBIAS AZ AZB SMP SMPB AMP AMPB
 + PRE PREB P1 P1B P2 P2B nz_core
@@ -24,30 +24,32 @@ vprobe probe 0 0.3
 * an operating point with every node at 0 V. One taken with the core already
 * powered down has only leakage to fix its floating nodes and fails at ss_cold.
 vsupa supa 0 pwl(0 0 0.5u 0 1.5u {vdd})
+vsupda supda 0 pwl(0 0 0.5u 0 1.5u {vddd})
 vblka supa vdda_a 0
 vvcma vcma_source 0 pwl(0 0 0.5u 0 1.5u 0.55)
 rvcma vcma_source vcm_a 1k
-vpda pda_source 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
-xpda seq_pd_a pda_source supa 0 sg13g2_buf_1
-vaza aza_source 0 pwl(0 0 4u 0 4.002u {vdd})
-xaza seq_az_a aza_source supa 0 sg13g2_buf_1
-vsmpa smpa_source 0 pwl(0 0 4.25u 0 4.252u {vdd})
-xsmpa seq_smp_a smpa_source supa 0 sg13g2_buf_1
-vprea prea_source 0 pwl(0 0 4u 0 4.002u {vdd} 6u {vdd} 6.002u 0)
-xprea seq_pre_a prea_source supa 0 sg13g2_buf_1
+vpda pda_source 0 pwl(0 {vddd} 4u {vddd} 4.002u 0)
+xpda seq_pd_a pda_source supda 0 sg13g2_buf_1
+vaza aza_source 0 pwl(0 0 4u 0 4.002u {vddd})
+xaza seq_az_a aza_source supda 0 sg13g2_buf_1
+vsmpa smpa_source 0 pwl(0 0 4.25u 0 4.252u {vddd})
+xsmpa seq_smp_a smpa_source supda 0 sg13g2_buf_1
+vprea prea_source 0 pwl(0 0 4u 0 4.002u {vddd} 6u {vddd} 6.002u 0)
+xprea seq_pre_a prea_source supda 0 sg13g2_buf_1
 xbiasa vdda_a 0 pd_a pdb_a nbias_a pbias_a nz_bias
-xloada supa 0 seq_pd_a seq_az_a seq_smp_a seq_pre_a pd_a pdb_a nbias_a pbias_a vcm_a settle_load
+xloada supa supda 0 seq_pd_a seq_az_a seq_smp_a seq_pre_a pd_a pdb_a nbias_a pbias_a vcm_a settle_load
 xprobea probe_a nbias_a 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vprobea probe probe_a 0
 
 * Case B: power-down low, supplies ramped from 0 V over 10 us
 vsupb supb 0 pwl(0 0 1u 0 11u {vdd})
+vsupdb supdb 0 pwl(0 0 1u 0 11u {vddd})
 vblkb supb vdda_b 0
 vvcmb vcmb_source 0 pwl(0 0 1u 0 11u 0.55)
 rvcmb vcmb_source vcm_b 1k
-rhighb supb seq_high_b 1k
+rhighb supdb seq_high_b 1k
 xbiasb vdda_b 0 pd_b pdb_b nbias_b pbias_b nz_bias
-xloadb supb 0 0 seq_high_b seq_high_b 0 pd_b pdb_b nbias_b pbias_b vcm_b settle_load
+xloadb supb supdb 0 0 seq_high_b seq_high_b 0 pd_b pdb_b nbias_b pbias_b vcm_b settle_load
 xprobeb probe_b nbias_b 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vprobeb probe probe_b 0
 

@@ -18,22 +18,22 @@
 * the gated rails start collapsed and charge from 0 V by leakage alone. The
 * bench's own cells (input buffers, ADC) run from vbench and are not counted.
 vvdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
-vvddd vddd 0 {vdd}
+vvddd vddd 0 {vddd}
 vvcm vcm_source 0 0.55
 rvcm vcm_source vcm 1k
-vbench vbench 0 {vdd}
+vbench vbench 0 {vddd}
 
 * Clock, reset and request through kit buffers
 * Four boot cycles under reset put the sequencer into power-down, since its
 * outputs start low. The clock then stops until the conversion. It reaches only
 * the sequencer's input bridge, so holding it changes no analog current and
 * keeps the long power-down window cheap.
-vboot clk_source clk_run pulse(0 {vdd} 0.1u 0.2n 0.2n 0.2498u 0.5u 4)
-vclk clk_run 0 pulse(0 {vdd} {tpd + 0.25u} 0.2n 0.2n 0.2498u 0.5u)
+vboot clk_source clk_run pulse(0 {vddd} 0.1u 0.2n 0.2n 0.2498u 0.5u 4)
+vclk clk_run 0 pulse(0 {vddd} {tpd + 0.25u} 0.2n 0.2n 0.2498u 0.5u)
 xclk clk clk_source vbench 0 sg13g2_buf_2
-vrst rst_source 0 pwl(0 0 {tpd} 0 {tpd + 2n} {vdd})
+vrst rst_source 0 pwl(0 0 {tpd} 0 {tpd + 2n} {vddd})
 xrst rst_n rst_source vbench 0 sg13g2_buf_1
-ven en_source 0 pwl(0 0 {tpd + 1u} 0 {tpd + 1.002u} {vdd})
+ven en_source 0 pwl(0 0 {tpd + 1u} 0 {tpd + 1.002u} {vddd})
 xen en en_source vbench 0 sg13g2_buf_1
 
 * PV cell near its maximum power point
@@ -45,7 +45,7 @@ vpgnd pgnd 0 0
 xtop vdda vddd 0 isns pgnd vcm clk rst_n en track ready outp outn nz_top
 
 * ADC, reset before TRACK
-vadcrst adc_reset 0 pwl(0 0 {tpd + 3u} 0 {tpd + 3.002u} {vdd} {tpd + 5u} {vdd} {tpd + 5.002u} 0)
+vadcrst adc_reset 0 pwl(0 0 {tpd + 3u} 0 {tpd + 3.002u} {vddd} {tpd + 5u} {vddd} {tpd + 5.002u} 0)
 xadc outp outn track adc_reset vbench 0 keep_p keep_n adc
 
 .tran 1u {tpd + 32u}

@@ -31,7 +31,7 @@ aseq_in [CLK RST_N EN] [dclk drst_n den] nz_seq_in
 aseq [dclk drst_n den] [dpd daz dsmp damp dpre dp1 dp2 dtrack dready] nz_seq_logic
 aseq_out [dpd daz dsmp damp dpre dp1 dp2 dtrack dready]
 + [SEQ_PD SEQ_AZ SEQ_SMP SEQ_AMP SEQ_PRE SEQ_P1 SEQ_P2 SEQ_TRACK SEQ_READY] nz_seq_out
-.model nz_seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
+.model nz_seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1e-10 fall_delay=1e-10)
 .model nz_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nz_seq.vvp"]
-.model nz_seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-9 t_fall=1e-9)
+.model nz_seq_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1e-9 t_fall=1e-9)
 .ends nz_top

@@ -498,7 +498,9 @@ short strap to its two gates} 2380 -470 0 0 0.2 0.2 {}
 
 T {Auto-zero gates, INN to OUTP and INP to OUTN} 660 -680 0 0 0.4 0.4 {}
 T {L = 0.4 um, where the NMOS threshold falls to about 0.40 V at ss_cold. 4 um a half gives
-about 3.0 kohm at 0.55 V, 1.08 V and 0 C, inside the 4 kohm that keeps its pole clear of the auto-zero crossover.} 660 -650 0 0 0.2 0.2 {}
+about 3.0 kohm at 0.55 V, 1.08 V and 0 C, inside the 4 kohm that keeps its pole clear of the auto-zero crossover.
+No dummies: the two halves switch one inverter apart, so a dummy on either complement
+adds charge instead of cancelling it.} 660 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -560 0 0 {name=MAZNP
 l=0.4u
 w=4u
@@ -523,32 +525,6 @@ C {lab_pin.sym} 920 -590 0 1 {name=l121 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 880 -560 0 0 {name=l122 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 920 -530 0 1 {name=l123 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 -560 0 1 {name=l124 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -560 0 0 {name=MAZDNP
-l=0.4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 -590 0 1 {name=l125 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1080 -560 0 0 {name=l126 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1120 -530 0 1 {name=l127 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1120 -560 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=MAZDPP
-l=0.4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 -590 0 1 {name=l129 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1280 -560 0 0 {name=l130 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1320 -530 0 1 {name=l131 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1320 -560 0 1 {name=l132 sig_type=std_logic lab=VDDA}
-T {half-size dummies on the stored side
-cancel the charge each half leaves on INN} 1370 -580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MAZNN
 l=0.4u
@@ -574,31 +550,6 @@ C {lab_pin.sym} 920 -430 0 1 {name=l137 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 880 -400 0 0 {name=l138 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 920 -370 0 1 {name=l139 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 920 -400 0 1 {name=l140 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MAZDNN
-l=0.4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 -430 0 1 {name=l141 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1080 -400 0 0 {name=l142 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1120 -370 0 1 {name=l143 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1120 -400 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MAZDPN
-l=0.4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 -430 0 1 {name=l145 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1280 -400 0 0 {name=l146 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1320 -370 0 1 {name=l147 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1320 -400 0 1 {name=l148 sig_type=std_logic lab=VDDA}
-T {matches the INN side} 1370 -420 0 0 0.2 0.2 {}
 
 T {Cf output plate to VCM in auto-zero} 660 -320 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MCVNP
