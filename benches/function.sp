@@ -1,6 +1,5 @@
 * nahzero function: two conversions of a PV cell current, near its maximum power point and near 2 mA
 .include $ROOT/spice/nz_drive.spice
-.include $ROOT/spice/nz_core.spice
 .include $ROOT/spice/nz_top.spice
 .include $ROOT/benches/lib/pv_cell.spice
 .include $ROOT/benches/lib/adc.spice

@@ -1,6 +1,5 @@
 * nahzero gain: held output at 2 and 18 mV across the shunt, two conversions
 .include $ROOT/spice/nz_drive.spice
-.include $ROOT/spice/nz_core.spice
 .include $ROOT/spice/nz_top.spice
 .include $ROOT/benches/lib/adc.spice
 

@@ -1,6 +1,5 @@
 * nahzero offset: one conversion of a zero shunt current, held output and the offset before auto-zero
 .include $ROOT/spice/nz_drive.spice
-.include $ROOT/spice/nz_core.spice
 .include $ROOT/spice/nz_top.spice
 .include $ROOT/benches/lib/adc.spice
 
@@ -34,13 +33,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vddd) v(en) v(ready) v(track) v(outp) v(outn) v(xtop.sns_p) v(xtop.sns_n) v(xtop.az)
-+ v(xtop.xcore.inp) v(xtop.xcore.inn)
++ v(xtop.inp) v(xtop.inn)
 
 * The run starts from a discharged macro. In power-down the summing nodes,
 * bottom plates and CMFB control node float, and for some mismatch draws the
 * operating point then fails to converge.
 tran 20n 17u uic
 wrdata offset.txt v(vddd) v(en) v(ready) v(track) v(outp) v(outn) v(xtop.sns_p) v(xtop.sns_n)
-+ v(xtop.az) v(xtop.xcore.inp) v(xtop.xcore.inn)
++ v(xtop.az) v(xtop.inp) v(xtop.inn)
 .endc
 .end

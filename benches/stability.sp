@@ -1,8 +1,4 @@
 * nahzero OTA loop stability in auto-zero and amplify, Tian probes at the OTA outputs
-.include $ROOT/netlist/nz_bias.spice
-.include $ROOT/netlist/nz_ota.spice
-.include $ROOT/netlist/nz_cmfb.spice
-.include $ROOT/netlist/nz_sw.spice
 .include $ROOT/spice/nz_drive.spice
 
 * Operating-point aids
@@ -54,17 +50,10 @@ xdrive vdda vddd 0 seq_pd seq_az seq_smp seq_amp seq_pre seq_p1 seq_p2 seq_track
 + pd pdb az azb smp smpb amp ampb pre preb p1 p1b p2 p2b track ready nz_drive
 
 * Analog blocks
-* Connected as in nz_core, with its wire loads, except that the OTA outputs
-* reach the rest of the core only through the probes.
+* The OTA outputs reach the rest of the core only through the probes.
 xbias vdda 0 pd pdb nbias pbias nz_bias
-xota vdda 0 pd inp inn otp otn nbias pbias cmc smp smpb nz_ota
-xcmfb vdda 0 outp outn vcm nbias cmc pre preb p1 p1b p2 p2b nz_cmfb
-xsw vdda 0 sns_p sns_n inp inn outp outn vcm az azb smp smpb amp ampb nz_sw
-xcwinp inp 0 cparasitic C=8f
-xcwinn inn 0 cparasitic C=8f
-xcwoutp outp 0 cparasitic C=25f
-xcwoutn outn 0 cparasitic C=25f
-xcwnbias nbias 0 cparasitic C=20f
+xcore vdda 0 pd sns_p sns_n outp outn otp otn inp inn cmc vcm nbias
++ az azb smp smpb amp ampb pre preb p1 p1b p2 p2b nz_core
 
 * Tian probes
 vprbp outp otp dc 0 ac 0

@@ -1,6 +1,5 @@
 * nz_bias start-up from power-down and from a supply ramp
 .include $ROOT/spice/nz_drive.spice
-.include $ROOT/spice/nz_core.spice
 
 * Core and drivers in bias settling
 * Each case holds a bias block, the core it feeds and the kit drivers, with
@@ -10,8 +9,8 @@
 .subckt settle_load VDDA VDDD VSS SEQ_PD SEQ_AZ SEQ_SMP SEQ_PRE PD PDB NBIAS PBIAS VCM
 xdrive VDDA VDDD VSS SEQ_PD SEQ_AZ SEQ_SMP VSS SEQ_PRE SEQ_PRE VSS VSS VSS
 + PD PDB AZ AZB SMP SMPB AMP AMPB PRE PREB P1 P1B P2 P2B TRACK READY nz_drive
-xcore VDDA VSS PD SNS_P SNS_N OUTP OUTN VCM NBIAS PBIAS AZ AZB SMP SMPB AMP AMPB
-+ PRE PREB P1 P1B P2 P2B nz_core
+xcore VDDA VSS PD SNS_P SNS_N OUTP OUTN OUTP OUTN INP INN CMC VCM NBIAS
++ AZ AZB SMP SMPB AMP AMPB PRE PREB P1 P1B P2 P2B nz_core
 rsnsp SNS_P VSS 5
 rsnsn SNS_N VSS 5
 .ends settle_load

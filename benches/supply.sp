@@ -1,6 +1,5 @@
 * nahzero supply current, power-down and one conversion
 .include $ROOT/spice/nz_drive.spice
-.include $ROOT/spice/nz_core.spice
 .include $ROOT/spice/nz_top.spice
 .include $ROOT/benches/lib/pv_cell.spice
 .include $ROOT/benches/lib/adc.spice

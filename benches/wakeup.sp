@@ -1,6 +1,5 @@
 * nahzero wake-up: from the request to a held output within 1 mV of its value at the end of the hold
 .include $ROOT/spice/nz_drive.spice
-.include $ROOT/spice/nz_core.spice
 .include $ROOT/spice/nz_top.spice
 .include $ROOT/benches/lib/adc.spice
 

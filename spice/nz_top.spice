@@ -16,8 +16,9 @@ xwsnsn SNS_N VSS cparasitic C=15f
 
 * Analog blocks
 xbias VDDA VSS PD PDB NBIAS PBIAS nz_bias
-xcore VDDA VSS PD SNS_P SNS_N OUTP OUTN VCM NBIAS PBIAS AZ AZB SMP SMPB AMP AMPB
-+ PRE PREB P1 P1B P2 P2B nz_core
+* OTA outputs joined to the switch-network side here
+xcore VDDA VSS PD SNS_P SNS_N OUTP OUTN OUTP OUTN INP INN CMC VCM NBIAS
++ AZ AZB SMP SMPB AMP AMPB PRE PREB P1 P1B P2 P2B nz_core
 
 * Drivers
 xdrive VDDA VDDD VSS SEQ_PD SEQ_AZ SEQ_SMP SEQ_AMP SEQ_PRE SEQ_P1 SEQ_P2 SEQ_TRACK SEQ_READY

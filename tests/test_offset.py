@@ -13,7 +13,7 @@ STOP = 17e-6
 US = 1e-6
 
 NAMES = ["time", "v(vddd)", "v(en)", "v(ready)", "v(track)", "v(outp)", "v(outn)",
-         "v(xtop.sns_p)", "v(xtop.sns_n)", "v(xtop.az)", "v(xtop.xcore.inp)", "v(xtop.xcore.inn)"]
+         "v(xtop.sns_p)", "v(xtop.sns_n)", "v(xtop.az)", "v(xtop.inp)", "v(xtop.inn)"]
 
 
 def offset_waves(offset, raw, kelvin=1e-6):

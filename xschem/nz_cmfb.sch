@@ -47,15 +47,6 @@ C {lab_pin.sym} 260 -790 0 1 {name=l3 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 260 -730 0 1 {name=l4 sig_type=std_logic lab=OUTN}
 T {matches CHP} 200 -700 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 520 -760 0 0 {name=CWCMC
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -790 0 1 {name=l5 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 520 -730 0 1 {name=l6 sig_type=std_logic lab=VSS}
-T {CMC wire across the block, 100 um} 460 -700 0 0 0.2 0.2 {}
-
 T {Refresh, positive side} -60 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CRP
 model=cap_cmim

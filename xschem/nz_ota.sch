@@ -6,7 +6,7 @@ S {}
 E {}
 T {nz_ota: fully differential two-stage Miller OTA with AZ-mode compensation} -400 -1040 0 0 0.5 0.5 {}
 T {Junction areas are the kit's pre-layout defaults (as, ad, ps, pd from w and ng).} -400 -990 0 0 0.3 0.3 {}
-T {Every PMOS well sits on ungated VDDA. PBIAS is not used: the cascode biases are made here from NBIAS.} -400 -960 0 0 0.3 0.3 {}
+T {Every PMOS well sits on ungated VDDA. The cascode biases are made here from NBIAS.} -400 -960 0 0 0.3 0.3 {}
 
 C {iopin.sym} -400 -820 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -780 0 1 {name=p2 lab=VSS}
@@ -16,7 +16,6 @@ C {ipin.sym} -400 -660 0 0 {name=p5 lab=INN}
 C {opin.sym} -400 -620 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -400 -580 0 0 {name=p7 lab=OUTN}
 C {ipin.sym} -400 -540 0 0 {name=p8 lab=NBIAS}
-C {ipin.sym} -400 -500 0 0 {name=p9 lab=PBIAS}
 C {ipin.sym} -400 -460 0 0 {name=p10 lab=CMC}
 C {ipin.sym} -400 -420 0 0 {name=p11 lab=AZC}
 C {ipin.sym} -400 -380 0 0 {name=p12 lab=AZCB}
@@ -113,7 +112,7 @@ C {lab_pin.sym} 1320 -760 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {1:1 copy feeding the VC1 diode} 1240 -700 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -760 0 0 {name=MBD1
-l=4u
+l=2u
 w=0.5u
 ng=1
 m=1
@@ -125,9 +124,11 @@ C {lab_pin.sym} 1540 -760 0 0 {name=l26 sig_type=std_logic lab=VC1}
 C {lab_pin.sym} 1580 -730 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1580 -760 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {Diode on the tail node, so VC1 follows the
-input common mode and the pair keeps 60 mV
-over saturation at ss_cold. Its current is
-part of the tail current.} 1500 -700 0 0 0.2 0.2 {}
+input common mode. L 2 um leaves the pair
+20 to 60 mV over saturation and the rest of
+stage one's headroom to the cascode, which
+needs it at 1.08 V and 70 C on ff. Its
+current is part of the tail current.} 1500 -700 0 0 0.2 0.2 {}
 
 T {Stage one} -60 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MTAIL
@@ -207,8 +208,8 @@ T {matches MC1P} 980 -440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=M3P
 l=1u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -218,14 +219,14 @@ C {lab_pin.sym} 1280 -500 0 0 {name=l50 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1320 -470 0 1 {name=l51 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1320 -500 0 1 {name=l52 sig_type=std_logic lab=VDDA}
 T {Load, a diode for the common mode
-through MRP and MRN. One 4 um finger
-leaves FP at 0.55 V on ss_cold,
-high enough for the cascode.} 1240 -440 0 0 0.2 0.2 {}
+through MRP and MRN. Two 4 um fingers
+keep the density low, so FP sits high
+enough for the cascode at 1.08 V on ff, 70 C.} 1240 -440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -500 0 0 {name=M3N
 l=1u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -295,8 +296,8 @@ T {matches CBP} 720 -180 0 0 0.2 0.2 {}
 T {Stage two} -60 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 20 0 0 {name=M5P
 l=1u
-w=20u
-ng=5
+w=40u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -305,14 +306,14 @@ C {lab_pin.sym} 20 -10 0 1 {name=l69 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} -20 20 0 0 {name=l70 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 50 0 1 {name=l71 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 20 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-T {five fingers of M3P, 15 uA and
-180 uS, second pole near 9 MHz
-with 3.4 pF} -60 80 0 0 0.2 0.2 {}
+T {five times M3P, about 22 uA,
+wide for a low VSG, so stage one
+keeps its headroom} -60 80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 20 0 0 {name=M5N
 l=1u
-w=20u
-ng=5
+w=40u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -355,68 +356,41 @@ T {matches MC2P} 720 80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 20 0 0 {name=M8P
 l=1u
-w=16u
-ng=8
+w=32u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1060 -10 0 1 {name=l85 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1020 20 0 0 {name=l86 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 1020 20 0 0 {name=l86 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1060 50 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 20 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {half of the sink, eight 2/1
-fingers on NBIAS} 980 80 0 0 0.2 0.2 {}
+T {the whole sink, sixteen 2/1 fingers
+on CMC, the only inversion in the CM
+loop. A sink half on NBIAS latched the
+outputs at 0 V when NBIAS rose after
+the preset at ss, 0 C, 1.32 V.} 980 80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 20 0 0 {name=M8N
 l=1u
-w=16u
-ng=8
+w=32u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1320 -10 0 1 {name=l89 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1280 20 0 0 {name=l90 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 1280 20 0 0 {name=l90 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1320 50 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 20 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {matches M8P} 1240 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 20 0 0 {name=M9P
-l=1u
-w=16u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 -10 0 1 {name=l93 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1540 20 0 0 {name=l94 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1580 50 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 20 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {CMFB half, equal to M8P, so CMC sits
-within 3 mV of NBIAS when the outputs
-are at VCM. The only inversion in the
-CM loop.} 1500 80 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 20 0 0 {name=M9N
-l=1u
-w=16u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1840 -10 0 1 {name=l97 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1800 20 0 0 {name=l98 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1840 50 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 20 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {matches M9P} 1760 80 0 0 0.2 0.2 {}
 
 T {Miller compensation} -60 180 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=RZP
 w=0.5e-6
-l=14e-6
+l=20e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -425,12 +399,13 @@ m=1
 }
 C {lab_pin.sym} 0 250 0 1 {name=l101 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 0 310 0 1 {name=l102 sig_type=std_logic lab=ZP}
-T {7.3 kohm, 1.4/gm of M5P, moves the
-Miller zero into the left half plane} -60 340 0 0 0.2 0.2 {}
+T {about 10 kohm, above 1/gm of M5P,
+moves the Miller zero into the left
+half plane, worth 8 degrees in AZ} -60 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 260 280 0 0 {name=RZN
 w=0.5e-6
-l=14e-6
+l=20e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -443,21 +418,21 @@ T {matches RZP} 200 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 520 280 0 0 {name=CCP
 model=cap_cmim
-w=35e-6
-l=35e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 520 250 0 1 {name=l105 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 520 310 0 1 {name=l106 sig_type=std_logic lab=OUTP}
-T {1.84 pF, so 70 uS gives 5.5 MHz
-on ss_cold with wcs capacitors.
-Bottom plate on the output.} 460 340 0 0 0.2 0.2 {}
+T {about 0.75 pF, sized with CXP for
+65 degrees in AZ at the worst corner
+and crossing. Bottom plate on the output.} 460 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 780 280 0 0 {name=CCN
 model=cap_cmim
-w=35e-6
-l=35e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X
 }
@@ -467,8 +442,8 @@ T {matches CCP} 720 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1040 280 0 0 {name=CXP
 model=cap_cmim
-w=35e-6
-l=35e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X
 }
@@ -479,8 +454,8 @@ halves the crossover in SETTLE and AZ} 980 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1300 280 0 0 {name=CXN
 model=cap_cmim
-w=35e-6
-l=35e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X
 }
@@ -577,57 +552,3 @@ C {lab_pin.sym} 1320 570 0 1 {name=l135 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1320 540 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {matches MXSP} 1240 600 0 0 0.2 0.2 {}
 
-T {Wire loads} -60 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CWFP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 770 0 1 {name=l137 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 0 830 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {stage one to M5P and RZP, 50 um} -60 860 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 260 800 0 0 {name=CWFN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 260 770 0 1 {name=l139 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 260 830 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {as CWFP} 200 860 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CWZP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 520 770 0 1 {name=l141 sig_type=std_logic lab=ZP}
-C {lab_pin.sym} 520 830 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {RZP to the Cc array, 50 um} 460 860 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 780 800 0 0 {name=CWZN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 780 770 0 1 {name=l143 sig_type=std_logic lab=ZN}
-C {lab_pin.sym} 780 830 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {as CWZP} 720 860 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CWNB
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 770 0 1 {name=l145 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 1040 830 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {NBIAS across the tail and both sinks, 100 um} 980 860 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=CWCMC
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 770 0 1 {name=l147 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 1300 830 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {CMC to both CMFB halves, 50 um} 1240 860 0 0 0.2 0.2 {}

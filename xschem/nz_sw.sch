@@ -99,23 +99,6 @@ C {lab_pin.sym} 120 -60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {1 um: both plates sit near 0 V, and 1 kohm
 against 1 pF is far above the amplify loop} 170 -80 0 0 0.2 0.2 {}
 
-T {Bottom-plate loads to substrate} 20 60 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 100 140 0 0 {name=CPBP
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 100 110 0 1 {name=l21 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 100 170 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 140 0 0 {name=CPBN
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 300 110 0 1 {name=l23 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 300 170 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {30 fF a side: 20 Metal5 plates of about 9 um square at 7 aF/um2 and 28 aF/um
-of edge, plus the strap to the switches} 100 200 0 0 0.2 0.2 {}
 
 T {Cs, SNS_P side: 20 units of 8.1 um square (about 100 fF) into INN} 480 -1140 0 0 0.4 0.4 {}
 T {20 separate units, no m, so each one draws its own mismatch and the array can be common-centroid} 480 -1100 0 0 0.2 0.2 {}
@@ -462,39 +445,6 @@ spiceprefix=X}
 C {lab_pin.sym} 2160 -830 0 1 {name=l107 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 2160 -770 0 1 {name=l108 sig_type=std_logic lab=XN}
 
-T {Top-plate and Cf output plate wire loads} 2120 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 -600 0 0 {name=CPINN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2160 -630 0 1 {name=l109 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 2160 -570 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2320 -600 0 0 {name=CPINP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2320 -630 0 1 {name=l111 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 2320 -570 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {5 fF: the strap that joins the 21 top
-plates and runs to the AZ gates at the array edge} 2380 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 -460 0 0 {name=CPXP
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 2160 -490 0 1 {name=l113 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 2160 -430 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2320 -460 0 0 {name=CPXN
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 2320 -490 0 1 {name=l115 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2320 -430 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {3 fF: one Metal5 plate and a
-short strap to its two gates} 2380 -470 0 0 0.2 0.2 {}
 
 T {Auto-zero gates, INN to OUTP and INP to OUTN} 660 -680 0 0 0.4 0.4 {}
 T {L = 0.4 um, where the NMOS threshold falls to about 0.40 V at ss_cold. 4 um a half gives

@@ -11,7 +11,7 @@ def main():
 
     output = difference(data, "v(outp)", "v(outn)")
     kelvin = difference(data, "v(xtop.sns_p)", "v(xtop.sns_n)")
-    amplifier = difference(data, "v(xtop.xcore.inp)", "v(xtop.xcore.inn)")
+    amplifier = difference(data, "v(xtop.inp)", "v(xtop.inn)")
 
     held = waves.value_at(time, output, conversion.read)
     sampled = waves.value_at(time, kelvin, conversion.sample - SAMPLE_LEAD)
