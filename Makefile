@@ -64,8 +64,9 @@ build/rtl/nz_seq.vvp: rtl/nz_seq.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # Datasheet plots from the last whole signoff run
-plots:
+plots: layout
 	python3 doc/plots.py build/signoff/nahzero/spec
+	python3 doc/layout_png.py build/layout/nz_core.gds doc/nz_core_layout.png
 
 # Crossing runs, outside CI, into doc/crossings.md
 crossings: all

@@ -7,6 +7,7 @@ import sys
 import tomllib
 
 CONFIG = "crossings/nahzero_crossings.toml"
+LIMITS = "signoff/nahzero.limits.toml"
 OUT = "build/crossings"
 REPORT = "doc/crossings.md"
 
@@ -53,13 +54,28 @@ def figures(name, bench):
         return []
 
 
-def rows(name):
+def bound_corners():
+    """{about: where the specification bounds the row}, so a typical-only row reads as such at a crossing."""
+    with open(LIMITS, "rb") as handle:
+        specs = tomllib.load(handle)["spec"]
+    return {spec["about"]: ", ".join(spec["corners"]) if "corners" in spec else "every corner" for spec in specs}
+
+
+def rows(name, bound):
+    """signoff's table for the crossing, with a last column saying where the specification bounds each row."""
     path = f"{OUT}/{name}/spec/table.md"
     try:
         with open(path) as handle:
-            return [line.rstrip("\n") for line in handle if line.startswith("|")]
+            table = [line.rstrip("\n") for line in handle if line.startswith("|")]
     except OSError:
         return []
+    if len(table) < 2:
+        return table
+    extended = [table[0] + " Bound at |", table[1] + "---|"]
+    for line in table[2:]:
+        about = line.split("|")[1].strip()
+        extended.append(line + f" {bound.get(about, 'every corner')} |")
+    return extended
 
 
 def commit():
@@ -81,18 +97,23 @@ def main():
         "",
         "Each block's shortest benches ran once with `signoff sim` at the crossings of the specification's "
         "ranges, outside CI, with the netlists that `signoff/nahzero.toml` names. The status column is "
-        "signoff's own verdict for that crossing. A row missed here is mended and kept as a row of "
-        "`signoff/nahzero.toml`, or listed in `signoff/pending` with its figure.",
+        "signoff's own verdict for that crossing, and the last column says where the specification bounds "
+        "the row, since a row bound at the typical corner alone is also judged here. A row missed here is "
+        "mended and kept as a row of `signoff/nahzero.toml`, or listed in `signoff/pending` with its figure.",
         "",
     ]
-    failed = False
+    bound = bound_corners()
+    missing = []
     for corner, (name, benches, result) in zip(corners, results):
         lines += [f"## {name}", "", describe(corner) + ".", ""]
         if result.returncode != 0:
-            failed = True
-            lines += [f"`signoff sim` exited with {result.returncode}:", "", "```",
-                      *result.stdout.strip().splitlines()[-5:], *result.stderr.strip().splitlines()[-5:], "```", ""]
-        lines += rows(name) + [""]
+            lines += [f"`signoff sim` exited with {result.returncode}, which it does when a row is missed or a run fails.", ""]
+        table = rows(name, bound)
+        if not table:
+            missing.append(name)
+            lines += ["No table was written:", "", "```", *result.stdout.strip().splitlines()[-5:],
+                      *result.stderr.strip().splitlines()[-5:], "```", ""]
+        lines += table + [""]
         for bench in benches:
             printed = figures(name, bench)
             lines.append(f"{bench}: " + (", ".join(printed) if printed else "no figures (see the run folder)"))
@@ -100,7 +121,9 @@ def main():
     with open(REPORT, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
     print(f"wrote {REPORT}")
-    return 1 if failed else 0
+    if missing:
+        print(f"no table at {', '.join(missing)}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
