@@ -32,10 +32,24 @@ Each entry says what failed, why, and what fixed it. They are in the order they 
 
 **Wrong operating points in the stability bench.** 1 Tohm holders cannot override up to 80 pA of switch and gate leakage at ff_hot, and a plain operating point in AZ has a second solution with the OTA off, which gmin stepping finds. The holders are now 1 kohm with 1 GH in series, set to the values of the bench's own transient, and switched to 1 Tohm and 1 nH during that transient so that they move no charge. The post-processor fails the run if a held node lies more than 5 mV from the transient.
 
+**Gain of 19.86 at ff, 70 C and 1.08 V.** The stage-one cascodes MC1P and MC1N sat 87 mV inside triode there. Stage one has FP - TAIL to share between the pair and its cascode, about 0.27 V at that crossing, and the VC1 diode (L = 4 um) gave the pair 90 mV over saturation and the cascode nothing, so the OTA fell from 80 to 71 dB. The loads M3 and the second-stage PMOS M5 are now twice as wide, which lowers their VSG and lifts FP by 25 to 45 mV, and MBD1 is 2 um long, which moves headroom from the pair to the cascode. Both now keep 20 mV or more over saturation at every corner and crossing, and the gain at that crossing is 19.957 on the schematic.
+
+**Outputs latched at 0 V at ss, 0 C and 1.32 V.** This showed up in the crossing runs once Cc was cut to 0.75 pF. Half of each second-stage sink sat on NBIAS, which was still rising when the 2 us preset ended. The sinks then outran M5, the output common mode fell, the input common mode followed it through the AZ gates, the tail starved and the outputs went to 0 V. The 1.84 pF Cc had only slowed the fall enough to hide it. The whole sink now sits on CMC, which the hold capacitors pull down with the outputs, so a falling output cuts its own sink. The case is kept as the row gain_ss_cold_high_supply.
+
 ## Switch network and conversion benches (nz_sw)
 
 **Operating point failed for some mismatch draws.** Three of ten seeded offset runs at tt stopped with "timestep too small" after a failed operating point, because in power-down the summing nodes, bottom plates and CMFB control node are held only by leakage. The conversion decks start their transient from a discharged macro (`uic`), which agrees with the operating-point runs within 0.4 uV on the same seed.
 
 **Kelvin voltage read on the AZ edge.** Read exactly at the sampling instant, the Kelvin voltage showed a 200 uV glitch from the opening AZ gate. The decks read it, and the OTA input, 50 ns before AZ crosses half the supply.
 
+**AZ-gate dummies doubled the offset.** The true gate lags its complement by one inverter, so the NMOS dummy on AZB was already on while the switch still conducted, and the PMOS dummy on AZ turned on just as the NMOS opened, both adding charge of the switch's own sign. Without them the offset after auto-zero, mean plus 3 sigma of 30 samples on the schematic, fell from 113, 69 and 198 uV to 66, 49 and 90 uV at tt, ss_cold and ff_hot. The bottom-plate switches keep their half-size dummies.
+
 **Charge kept by the ADC after TRACK falls.** Without dummies the bench ADC's gate left about 10 mV on a 400 mV sample, over 500 uV referred to the input. Half-size dummies on the capacitor side bring it under 25 uV.
+
+## Drawn core (layout/nz_core*.tcl)
+
+**Systematic offset of -870 uV in the first extraction.** The phase lines of the switch block's bus stopped at their last tap. AZB therefore ran beside OUTP over 47 um but beside OUTN hardly at all (6.1 against 1.0 fF), and its edge at the sampling instant kicked OUTP through the still closed AZ gate onto INN. Every shared line of the bus now runs the block's whole width, and the bus puts SNS between AZB and OUT, which brings OUTP and OUTN to 1.22 fF each against AZB and the offset at tt to 13 uV.
+
+**SMPB coupled 0.047 fF more into INP than into INN.** The OTA's INP gate bar sits lower than INN's, nearer the switch block's top track, which was SMPB. At ff_hot that is about 30 uV of offset in every sample. The quiet CMC and NBIAS are now the two top tracks, and the difference is below 0.0001 fF.
+
+**The moved circuit fault went uncaught.** Crossing the two Kelvin taps at the shunt in nz_top also crosses the nodes where the benches read the Kelvin voltage, so the measured input and the held output both changed sign and the gain stayed at +20. The planted fault now crosses the taps at the core's instance in nz_top, after the point where the benches read them, which gives a gain of -20.
