@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists.
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists. R18 to R21 come from a review of the first circuit, R22 to R25 from a review of the layout plan, and R26 from the crossing runs. Run B is ``signoff sim`` of the offset and gain benches on commit 1138c7d (schematic), run D is ``signoff run`` of both configurations on commit 7703284 (extracted core), and run E is ``make crossings`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - R1
      - The common-mode loop was positive. A rise of the output common mode lifted the control node, starved stage one's PMOS loads and turned the second stage further on, so the outputs latched to a rail at the release of the preset.
      - serious
-     - The CMFB drives half of the second-stage NMOS sinks against NBIAS (one inversion), and stage one sets its own common mode through MOS resistors onto its load gates.
+     - The CMFB drives the second-stage NMOS sinks (one inversion), half of them against NBIAS until R26 moved the whole sink onto CMC, and stage one sets its own common mode through MOS resistors onto its load gates.
      - Stability bench: pm_cm_az_deg and pm_cm_amp_deg at every corner (85 to 99 degrees in run A), and cm_error_mv, the output common mode after the preset against VCM (1.3, 4.1 and 11.4 mV at tt, ss_cold and ff_hot).
    * - R2
      - At ss, 1.08 V and 0 C a minimum-length AZ transmission gate is below threshold at 0.55 V, so its pole inside the auto-zero loop falls near crossover (30 to 45 degrees of margin).
@@ -97,3 +97,48 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - serious
      - SNS_P is the Kelvin tap at the PGND end and SNS_N the one at the ISNS end, and the datasheet shows the whole cell, converter and shunt loop.
      - The function bench uses that loop (cell negative terminal on ISNS, load to VSS) and reads +13.2 and +19.6 mV across the taps at tt with errors under 50 uV.
+   * - R18
+     - The AZ gates' dummies switched one inverter away from the devices they were meant to cancel and added charge of the switch's own sign. Offset after auto-zero at ff_hot, 30 samples on the schematic: 198 uV with them.
+     - serious
+     - The four AZ-gate dummies are gone. The bottom-plate switches keep their half-size dummies.
+     - Offset row. Run B: 66.3, 48.7 and 89.6 uV at tt, ss_cold and ff_hot (run A: 113, 69 and 198 uV). Run D, extracted: 100.7, 77.5 and 82.5 uV.
+   * - R19
+     - Gain of 19.864 at ff, 70 C and 1.08 V (run B). The stage-one cascodes sat 87 mV in triode, because stage one has only about 0.27 V between FP and the tail there and the VC1 diode gave it all to the input pair.
+     - serious
+     - Loads M3 and second-stage PMOS M5 doubled in width, which lifts FP, and MBD1 shortened to L = 2 um, which gives the cascode the rest. Every stage-one device keeps 20 mV or more over saturation at every corner and crossing.
+     - The project's row gain_ff_hot_low_supply: 19.935 extracted (run D). Gain at every crossing 19.925 or more (run E).
+   * - R20
+     - Cc and the AZ-mode capacitors of 1.84 pF gave 81 to 90 degrees, about 4,900 um2 of MIM and a slower amplify phase than needed.
+     - minor
+     - Cc and the AZ-mode capacitors are 22 um squares (about 0.75 pF) and the nulling resistor about 10 kohm (rppd 0.5 by 20 um), 1,936 um2 of MIM in all. The sampled OTA noise in AZ rises with the wider crossover, which the noise row will show.
+     - pm_az 66.9 degrees at worst (ff_hot, run D) and 63.0 at ss with bcs passives (run E). pm_amp 88.6 at worst.
+   * - R21
+     - VDDD below VDDA was never simulated, because the sequencer's bridges drove VDDA's level.
+     - minor
+     - Every corner carries vddd, and VDDD, the bridges (thresholds at half of it) and every bench's digital sources take it.
+     - Supply bench with VDDD at 1.22 V and VDDA at 1.32 V, ff_hot (run E): 71.6 nA in power-down, 38.0 nA of it from VDDA, against 100 nA. Met, so it is a recorded crossing and no row.
+   * - R22
+     - The stability probes had no node once the core was drawn, since the OTA output, Cc, the AZ gate and the CMFB capacitors are one net of the extraction.
+     - serious
+     - nz_core brings out OTP and OTN apart from OUTP and OUTN, and INP, INN and CMC, as pins. nz_top joins OTP to OUTP, and the stability and core benches put their probes and holders on those pins.
+     - core_pm_az on the extracted core alone: 67.9, 69.5 and 64.4 degrees at tt, ss_cold and ff_hot (run D). pm_az and pm_amp on the extracted core.
+   * - R23
+     - The planted circuit fault patched nz_sw, which the drawn core replaces, so it stopped reaching the simulation.
+     - serious
+     - The fault crosses the Kelvin taps at the core's instance in nz_top. Crossing them at the shunt instead also crosses the nodes where the benches read the input, so the gain stayed +20 and the fault went uncaught.
+     - The faults check: crossed_kelvin_inputs fails the gain row (run D).
+   * - R24
+     - Every fF across Cf lowers the gain by 1%.
+     - serious
+     - AZ gates drawn with grounded Metal1 strips over the gates between the INN and OUTP diffusions, Cf's output plate dropped to Metal3 at once and run out under a grounded strip. Read from the extraction: INN to OUTP 0.025 fF and INN to OTP 0. INN to XP is 0.97 fF, but it lies inside the unit (plate fringe and strap), and every Cs unit has the same 1.01 fF to its own bottom plate, so the Cs to Cf ratio moves by 0.03%.
+     - Gain row and gain_ff_hot_low_supply on the extracted core (run D), gain at every crossing (run E).
+   * - R25
+     - Phase lines coupled unequally into the summing nodes shift every sample's offset by 0.66 uV per aF at ff_hot.
+     - serious
+     - Each moving line runs beside its complement across the whole switch block, crossing the summing pair at right angles. The first extraction still had AZB beside OUTP over 47 um and beside OUTN hardly at all, which gave -870 uV at tt, and SMPB 0.047 fF nearer INP. The bus now spans the block, keeps AZ and AZB away from OUT and has the quiet CMC and NBIAS next to the OTA.
+     - Offset row on the extracted core (run D). Every phase line couples to INN and INP within 0.0001 fF of each other in the extraction of commit 7703284.
+   * - R26
+     - Found in the crossing runs. At ss, 0 C and 1.32 V, with the smaller Cc of R20, the first conversion latched its outputs at 0 V: half the second-stage sink sat on NBIAS, which still rose after the preset, the outputs fell, the input common mode followed through the AZ gates and the tail starved.
+     - serious
+     - The whole second-stage sink sits on CMC, which the hold capacitors pull down with the outputs.
+     - The project's row gain_ss_cold_high_supply: 20.063 extracted (run D).

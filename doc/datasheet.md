@@ -2,7 +2,7 @@
 
 nahzero measures the current of a solar cell for a perturb-and-observe maximum power point tracker. The cell's return current flows through a 10 Ω rsil shunt inside the macro. On each request the macro powers up, auto-zeroes a fully differential switched-capacitor amplifier, samples both Kelvin ends of the shunt on 2 pF per side and transfers the charge onto 100 fF, so the held output is 20 times the shunt voltage. Between requests every analog block is gated off, and the average supply current follows the request rate.
 
-The figures here come from run A (`signoff run signoff/nahzero.toml` on commit e65cae3) on schematic netlists, unless a line names another run. Nothing is extracted yet.
+The figures here come from run D (`signoff run` of `signoff/nahzero.toml` and `signoff/nz_core.toml` on commit 7703284) unless a line names another run. In run D every bench simulates the extraction of the drawn core, while nz_bias, the drivers and nz_top stay schematics. The crossings of the specification's ranges are in `doc/crossings.md` (run E, `make crossings` on the same commit).
 
 ## Pins
 
@@ -54,45 +54,84 @@ The CMFB refresh runs at 250 kHz: P1 for one clock, one clock of gap, P2 for one
 
 | Quantity | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Held error at the maximum power point, referred to input (µV) | −25.5 | −27.9 | −34.2 | ±500 |
-| Held error near 2 mA, referred to input (µV) | −36.3 | −42.2 | −49.1 | ±500 |
-| Gain, slope from 2 to 18 mV | 19.968 | 19.960 | 19.957 | 19.8 to 20.2 |
-| Offset after auto-zero, mean ± 3σ, 30 samples (µV) | −99.6 to 113 | −58.7 to 69.1 | −171 to 198 | ±300 |
-| Offset before auto-zero, mean ± 3σ (mV) | −5.66 to 6.17 | −5.72 to 6.26 | −5.63 to 6.09 | printed |
-| Wake-up to 1 mV of final, ADC attached (µs) | 14.15 | 13.69 | 14.15 | ≤ 20 |
-| Hold droop over the 10 µs window (mV at the output) | −0.005 | 0.037 | −0.026 | |
-| Active current, VDDA + VDDD + VCM (µA) | 41.0 | | 60.9 | ≤ 60 at tt |
-| Power-down current, VDDA + VDDD + VCM (nA) | 3.1 | | 57.9 | ≤ 100 at ff_hot |
-| Phase margin in AZ, worse of ADC attached and detached (°) | 81.2 | 80.7 | 81.2 | ≥ 55 |
-| Phase margin in AMP, ADC attached (°) | 89.5 | 89.6 | 89.6 | ≥ 55 |
-| Common-mode margin in AZ / AMP (°) | 92.6 / 92.7 | 98.7 / 97.7 | 85.2 / 86.3 | printed |
-| AZ / AMP loop crossover (MHz) | 2.82 / 0.263 | 2.16 / 0.199 | 3.75 / 0.352 | |
-| Output common mode after the preset, against VCM (mV) | 1.3 | 4.1 | 11.4 | |
-| Bias current at the end of SETTLE over settled | 0.99996 | 1.0000 | 0.99994 | 0.95 to 1.05 |
+| Held error at the maximum power point, referred to input (µV) | −63.0 | −62.4 | −25.8 | ±500 |
+| Held error near 2 mA, referred to input (µV) | −62.4 | −61.4 | −43.8 | ±500 |
+| Gain, slope from 2 to 18 mV | 19.979 | 19.982 | 19.950 | 19.8 to 20.2 |
+| Offset after auto-zero, mean ± 3σ, 30 samples (µV) | −100.7 to 30.0 | −77.5 to 17.2 | −82.5 to 81.7 | ±300 |
+| Offset after auto-zero without mismatch (µV) | −40.9 | −38.5 | 5.1 | |
+| Offset before auto-zero, mean ± 3σ (mV) | −5.85 to 5.05 | −5.87 to 5.08 | | printed |
+| Wake-up to 1 mV of final, ADC attached (µs) | 14.15 | 14.15 | 14.15 | ≤ 20 |
+| Hold droop over the 10 µs window (mV at the output) | 0.034 | −0.006 | 0.169 | |
+| Active current, VDDA + VDDD + VCM (µA) | 39.9 | | 60.9 | ≤ 60 at tt |
+| Power-down current, VDDA + VDDD + VCM (nA) | 2.8 | | 52.8 | ≤ 100 at ff_hot |
+| Phase margin in AZ, worse of ADC attached and detached (°) | 68.1 | 69.0 | 66.9 | ≥ 55 |
+| Phase margin in AZ, drawn core alone with a bench bias (°) | 67.9 | 69.5 | 64.4 | ≥ 55 |
+| Phase margin in AMP, ADC attached (°) | 88.7 | 88.9 | 88.6 | ≥ 55 |
+| Common-mode margin in AZ / AMP (°) | 87.2 / 123.4 | 97.4 / 129.4 | 75.8 / 113.4 | printed |
+| AZ / AMP loop crossover (MHz) | 6.18 / 0.573 | 4.59 / 0.415 | 8.38 / 0.777 | |
+| Output common mode after the preset, against VCM (mV) | −29.8 | −46.7 | −4.3 | |
+| Bias current at the end of SETTLE over settled | 0.99999 | 1.00003 | 1.00001 | 0.95 to 1.05 |
 | NBIAS reference current (µA) | 1.02 | 0.77 | 1.42 | |
 
-The power-down current at ff_hot splits into 16.3 nA from VDDA (headers, bias, the two VDDA inverters of the PD drive), 37.6 nA from the drivers on VDDD and 4.1 nA into VCM. The kit's inv_1 leaks 0.87 nA with its input low and about 2.9 nA with it high, and the fourteen drivers account for most of the VDDD part. The sequencer's own leakage is not in these figures. It runs in Icarus here, and its flow will print it.
+The offset without mismatch comes from the offset bench run with no samples on the same commit. Offset before auto-zero at ff_hot is in the run folders only as the row's worst over all corners, −5.85 mV at tt. The power-down current at ff_hot splits into 16.4 nA from VDDA (headers, bias, the two VDDA inverters of the PD drive), 31.7 nA from the drivers on VDDD and 4.7 nA into VCM. The sequencer's own leakage is not in these figures. It runs in Icarus here, and its flow will print it.
 
 ![Two conversions at tt](function_tt.png)
 
 ![Loop gain at tt](loop_gain_tt.png)
 
-Both plots are made by `make plots` (doc/plots.py) from the run folders of run A.
+Both plots are made by `make plots` (doc/plots.py) from the run folders of run D, and the layout picture below by doc/layout_png.py from the GDS that `make layout` writes.
 
 ## Design
 
 **Bias (nz_bias).** A beta multiplier sets about 1 µA in a 2/1 µm NMOS diode (NBIAS). Its 4:1 pair runs over four rppd segments, because rppd's small temperature coefficient keeps gm flat from 0 to 70 C, and an NMOS cascode holds the drains of the pair so the current moves only about 3% over the supply range. A start-up pull-up on ungated VDDA injects current until the cascode node shows the loop conducting, and then draws under 0.07 µA (48, 32 and 62 nA at tt, ss_cold and ff_hot, hand runs of the block). PD pulls NBIAS to VSS and PDB pulls PBIAS to VDDA, which also gives start-up a known zero-current state. The block draws 2.0 µA at tt (startup bench, run A).
 
-**OTA (nz_ota).** A fully differential two-stage Miller amplifier with a cascoded NMOS input pair of L = 1 µm, a PMOS common-source second stage and cascoded NMOS sinks. Stage one sets its own common mode through long NMOS resistors across its outputs onto its load gates. The CMFB drives half of the second-stage sinks, which gives the common-mode loop one inversion. Cc is 1.84 pF with a 7.3 kΩ rppd nulling resistor. In SETTLE and AZ an equal capacitor is switched in beside each Cc, which halves the auto-zero crossover to 2.8 MHz at tt. It is released on the falling edge of SAMPLE, after the AZ gates have opened. DC gain is about 80 dB, and stays above 74 dB from 0.22 to 0.88 V per side at tt and from 0.26 to 0.84 V at ff_hot (open-loop hand runs of the block with an ideal 1 µA reference). The PMOS header of L = 0.4 µm drops 9.6 mV at the 39 µA it carries at tt (a hand run of the stability bench).
+**OTA (nz_ota).** A fully differential two-stage Miller amplifier with a cascoded NMOS input pair of L = 1 µm, a PMOS common-source second stage and cascoded NMOS sinks. Stage one sets its own common mode through long NMOS resistors across its outputs onto its load gates. The CMFB drives the whole second-stage sink, which gives the common-mode loop one inversion, and a falling output cuts its own sink through the hold capacitors. The loads and the second-stage PMOS are wide for a low VSG, so that stage one keeps its cascode in saturation down to 1.08 V at ff and 70 C. Cc is about 0.75 pF with a 10 kΩ rppd nulling resistor, sized for 65° in auto-zero at the worst corner and crossing. In SETTLE and AZ an equal capacitor is switched in beside each Cc, which halves the auto-zero crossover to about 6 MHz at tt. It is released on the falling edge of SAMPLE, after the AZ gates have opened. DC gain is 79 to 87 dB at the corners and crossings, the AZ-loop gain at 100 Hz in hand runs of the stability bench on the schematic. The PMOS header of L = 0.4 µm drops about 16 mV at full current at ff with 1.08 V.
 
 **CMFB (nz_cmfb).** Hold capacitors of 198 fF sit between each output and the control node CMC. Refresh capacitors of 50 fF alternate between VCM and NBIAS (P1) and the outputs and CMC (P2). The preset in SETTLE puts CMC at NBIAS and both outputs at VCM, so the loop starts converged.
 
-**Switch network (nz_sw).** Cs is 20 unit cap_cmim of about 100 fF per side and Cf one unit, with the top plate toward the OTA input. The bottom-plate input switches are 1/0.13 µm NMOS with half-size dummies, and the bottom plates are shorted in AMP, so the OTA input common mode does not move. The AZ gates join each OTA input to its opposite output. Each is a transmission gate of 4/0.4 µm NMOS and PMOS with half-size dummies, 2.96 kΩ at ss_cold in a hand run of the block, against a budget of 4 kΩ inside the auto-zero loop. Every switch PMOS has its n-well on ungated VDDA, so no junction at VCM or at a capacitor plate forward-biases into a gated rail in power-down.
+**Switch network (nz_sw).** Cs is 20 unit cap_cmim of about 100 fF per side and Cf one unit, with the top plate toward the OTA input. The bottom-plate input switches are 1/0.13 µm NMOS with half-size dummies, and the bottom plates are shorted in AMP, so the OTA input common mode does not move. The AZ gates join each OTA input to its opposite output. Each is a transmission gate of 4/0.4 µm NMOS and PMOS, 2.96 kΩ at ss_cold in a hand run of the block, against a budget of 4 kΩ inside the auto-zero loop. It has no dummies, because its halves switch one inverter apart and a dummy on either complement added charge instead of cancelling it. Every switch PMOS has its n-well on ungated VDDA, so no junction at VCM or at a capacitor plate forward-biases into a gated rail in power-down.
 
 **Drivers (nz_drive).** Kit sg13g2 inverters on VDDD make each switch gate and its complement. The two inverters of the power-down drive run on VDDA, so a VDDD below VDDA cannot leave a header half open.
 
+## Layout of the core
+
+![nz_core as drawn](nz_core_layout.png)
+
+`layout/nz_core.tcl` stacks three blocks on the mirror axis of the core, each drawn by its own procedure: the capacitor array at the bottom, the switches with the CMFB in the middle and the OTA on top. They abut on interface stubs at fixed places, so the summing pair, the bias lines and the power run straight from one block into the next. The core measures 110.4 by 221.5 µm (24,454 µm²) and has 1,373 fF of extracted wiring capacitance (run D).
+
+The 40 Cs and 2 Cf units sit in one array of 6 by 7 units inside a ring of 30 dummy units on VSS. Both Cs groups map onto themselves under the point reflection about the array's centre, where the two Cf units sit. Top plates are strapped on TopMetal1 under a TopMetal2 VSS lid, and bottom plates go down to Metal4 straps. INN and INP leave the array as a matched pair on Metal3 with VSS lines beside them and a Metal4 VSS strip above, and keep that section through the switch block into the OTA's input pair. In the OTA the input pair is common-centroid (A B B A) with dummies at the row ends, and the cascodes, loads, second stage and sinks are interdigitated and mirrored. In the switch block the AZ gates sit right beside the summing pair with grounded strips over their gates, the Cf and sampling switches mirror each other about the axis, and every shared phase line runs the block's whole width beside its complement.
+
+The capacitances that touch the summing nodes, read from the extraction of commit 7703284 with `layout/couplings.py`:
+
+| Summing node | to | same side (fF) | other side's net | other side (fF) |
+|---|---|---|---|---|
+| INN | OUTP | 0.025 | OUTN | 0 |
+| INN | OTP | 0 | OTN | 0 |
+| INN | XP | 0.969 | XN | 0.380 |
+| INP | OUTN | 0.025 | OUTP | 0 |
+| INP | OTN | 0 | OTP | 0 |
+| INP | XN | 1.029 | XP | 0.433 |
+
+The wiring across Cf (OUTP and OTP) stays far under the 0.15 fF a side that costs 0.15% of gain. The INN to XP figure lies inside the Cf unit, in the fringe between its own plates and the strap beside it, and every Cs unit carries the same, 1.01 fF from INN to its own bottom plate and 0.45 fF to the other side's, so the ratio of Cs to Cf moves by about 0.03%.
+
+| Phase line | to INN (fF) | to INP (fF) |
+|---|---|---|
+| SMP | 0.0386 | 0.0386 |
+| SMPB | 0.0390 | 0.0390 |
+| AMP | 0.0980 | 0.0980 |
+| AMPB | 0.0384 | 0.0384 |
+| P1, P1B, P2, P2B | 0.0384 | 0.0384 |
+| AZ | 0.1287 | 0.1287 |
+| AZB | 0.1369 | 0.1369 |
+
+Every line couples to both summing nodes within 0.0001 fF of each other, against a budget of 0.1 fF a line.
+
+## Crossings
+
+The shortest benches of each block ran at ss with 0 C and 1.32 V, ss with 70 C and 1.08 V, ff with 70 C and 1.08 V, ff with 0 C and 1.32 V, both transistor corners against the opposite passives, ff_hot with VDDD at 1.22 V, and 2 mA on the high shunt at 70 C (run E, `doc/crossings.md`). Every row is met there. The worst figures are a gain of 19.925 (ff, 0 C, 1.32 V), a phase margin in AZ of 63.0° (ss with bcs passives), a power-down current of 71.6 nA with VDDD 0.1 V below VDDA, and a held error of −85 µV near 2 mA on the high shunt at 70 C. The active current at ff_hot with the lower VDDD reads 60.6 µA, over the 60 µA that the specification sets at the typical corner only.
+
 ## Known limits of this revision
 
-- The AZ-gate dummies roughly double the offset. Each dummy adds its own random channel charge to the stored node, while the common-mode charge it cancels does not matter to a fully differential circuit. Without them σ fell from 69 to 29 µV at ff_hot in a 16-sample hand run on the same seeds. They stay for now, and the offset stretch row (±100 µV) is missed.
-- At ff, 70 C and 1.08 V the held error near 2 mA grew to −132 µV in a hand run of the function bench, a gain of about 19.86. That crossing is not yet a row.
-- No block is drawn yet, so offset and wake-up, which the specification judges on the extracted layout, are schematic figures.
+- The offset stretch row (±100 µV) is missed by 0.7 µV at tt, where a systematic −41 µV arises at the falling edge of SMP on the bottom plates of the extracted core. The extracted couplings of the phase lines to both sides are equal, and the source of that step has not been found yet.
+- The wake-up stretch row (10 µs) is missed at 14.15 µs. It needs a faster mode of the sequencer.
+- The common mode of the outputs sits up to 47 mV below VCM after the preset (ss_cold), because the preset puts CMC on NBIAS, where the sixteen sink units draw a little more than the second stage's PMOS supplies.
