@@ -62,7 +62,7 @@ The tests, of the project's own measurements and of the committed netlists:
 
     make test
 
-`.ci/run` builds everything, the drawn core included, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The crossing runs, outside CI, are `make crossings`. A whole run took 233 s on 8 cores in the last CI run.
+`.ci/run` builds everything, the drawn core included, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The crossing runs, outside CI, are `make crossings`. A whole run took 631 s on 8 cores in the last CI run, on a fresh clone of commit 41a6850 with an empty HOME.
 
 ## Requirements
 
