@@ -30,9 +30,9 @@ def crossing_corners():
 
 
 def describe(corner):
-    passives = corner.get("res", "typical")
-    if corner.get("cap", passives) != passives:
-        passives += f" resistors, {corner['cap']} capacitors"
+    resistors = corner.get("res", "typical")
+    capacitors = corner.get("cap", "typical")
+    passives = resistors if capacitors == resistors else f"{resistors} resistors, {capacitors} capacitors"
     return (f"{corner['process']}, {corner['temp']} C, VDDA {corner['vdd']} V, "
             f"VDDD {corner['params']['vddd']} V, passives {passives}")
 
