@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists. R18 to R21 come from a review of the first circuit, R22 to R25 from a review of the layout plan, and R26 from the crossing runs. Run B is ``signoff sim`` of the offset and gain benches on commit 1138c7d (schematic), run D is ``signoff run`` of both configurations on commit 7703284 (extracted core), and run E is ``make crossings`` on commit 2d42fa9, whose design equals that of 7703284.
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists. R18 to R21 come from a review of the first circuit, R22 to R25 from a review of the layout plan, and R26 from the crossing runs. Run B is ``signoff sim`` of the offset and gain benches on commit 1138c7d (schematic), run D is ``signoff run`` of both configurations on commit 7703284 (extracted core), and run E is ``make crossings`` on commit a647bcb, whose design equals that of 7703284.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ The cell's negative terminal goes to ISNS and the converter returns to VSS, so t
 
 ## Results
 
-The figures below are from run D, `signoff run` of `signoff/nahzero.toml` and `signoff/nz_core.toml` on commit 7703284. Every bench there simulates the extraction of the drawn core (`nz_core`, capacitance only), with nz_bias, the drivers and nz_top as schematics with the kit's pre-layout junction areas and nz_top's estimated wire loads. The verdicts were SIGNOFF OPEN for the macro, every row that has a bench met and the rest in `signoff/pending`, and SIGNOFF PASS for the core. The crossing runs are in `doc/crossings.md` (run E, `make crossings` on commit 2d42fa9, whose design equals that of 7703284).
+The figures below are from run D, `signoff run` of `signoff/nahzero.toml` and `signoff/nz_core.toml` on commit 7703284. Every bench there simulates the extraction of the drawn core (`nz_core`, capacitance only), with nz_bias, the drivers and nz_top as schematics with the kit's pre-layout junction areas and nz_top's estimated wire loads. The verdicts were SIGNOFF OPEN for the macro, every row that has a bench met and the rest in `signoff/pending`, and SIGNOFF PASS for the core. The crossing runs are in `doc/crossings.md` (run E, `make crossings` on commit a647bcb, whose design equals that of 7703284).
 
 | Row | Limit | Worst value | Corner | Netlist | Run |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 nahzero measures the current of a solar cell for a perturb-and-observe maximum power point tracker. The cell's return current flows through a 10 Ω rsil shunt inside the macro. On each request the macro powers up, auto-zeroes a fully differential switched-capacitor amplifier, samples both Kelvin ends of the shunt on 2 pF per side and transfers the charge onto 100 fF, so the held output is 20 times the shunt voltage. Between requests every analog block is gated off, and the average supply current follows the request rate.
 
-The figures here come from run D (`signoff run` of `signoff/nahzero.toml` and `signoff/nz_core.toml` on commit 7703284) unless a line names another run. In run D every bench simulates the extraction of the drawn core, while nz_bias, the drivers and nz_top stay schematics. The crossings of the specification's ranges are in `doc/crossings.md` (run E, `make crossings` on commit 2d42fa9, whose design equals that of 7703284).
+The figures here come from run D (`signoff run` of `signoff/nahzero.toml` and `signoff/nz_core.toml` on commit 7703284) unless a line names another run. In run D every bench simulates the extraction of the drawn core, while nz_bias, the drivers and nz_top stay schematics. The crossings of the specification's ranges are in `doc/crossings.md` (run E, `make crossings` on commit a647bcb, whose design equals that of 7703284).
 
 ## Pins
 
