@@ -17,7 +17,7 @@ endif
 LEAVES := nz_bias nz_ota nz_cmfb nz_sw
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist rtl layout test plots crossings clean
+.PHONY: all netlist rtl layout test plots crossings transfer clean
 all: netlist rtl layout
 
 # Leaf netlists
@@ -63,14 +63,19 @@ build/rtl/nz_seq.vvp: rtl/nz_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# Datasheet plots from the last whole signoff run
+# Datasheet plots from the last whole signoff run and the transfer sweep
 plots: layout
-	python3 doc/plots.py build/signoff/nahzero/spec
+	python3 doc/plots.py build/signoff/nahzero/spec build/sweeps/spec
 	python3 doc/layout_png.py build/layout/nz_core.gds doc/nz_core_layout.png
 
 # Crossing runs, outside CI, into doc/crossings.md
 crossings: all
 	python3 crossings/run.py
+
+# Transfer sweep at tt, outside CI, into doc/transfer.md
+transfer: all
+	signoff sim sweeps/nahzero_sweeps.toml transfer --corner tt -j 1 --out build/sweeps
+	python3 sweeps/record.py build/sweeps/spec/transfer/tt doc/transfer.md
 
 clean:
 	rm -rf build

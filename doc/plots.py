@@ -61,12 +61,68 @@ def loop_plot(folder, target):
     figure.savefig(target, dpi=100)
 
 
+def offset_samples(spec, corner):
+    values = []
+    for sample in range(1, 31):
+        path = os.path.join(spec, "offset", f"{corner}_sample_{sample}", "post.log")
+        try:
+            with open(path) as handle:
+                found = [line.split("=")[1] for line in handle if line.startswith("offset_uv =")]
+        except OSError:
+            raise waves.WaveError(f"cannot read {path}") from None
+        if len(found) != 1:
+            raise waves.WaveError(f"{path} holds {len(found)} offset_uv lines")
+        values.append(float(found[0]))
+    return values
+
+
+def offset_plot(spec, target):
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    bins = [-150 + 10 * step for step in range(31)]
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        axes.hist(offset_samples(spec, corner), bins=bins, histtype="step", linewidth=1.5, label=corner)
+    for limit in (-300, 300):
+        axes.axvline(limit, color="grey", linestyle=":")
+    axes.set_xlim(-320, 320)
+    axes.set_xlabel("offset after auto-zero, referred to input (uV)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.suptitle("Offset of 30 seeded mismatch samples at each corner, extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def transfer_plot(path, target):
+    try:
+        with open(path) as handle:
+            rows = [line.strip().split(",") for line in handle][1:]
+    except OSError:
+        raise waves.WaveError(f"cannot read {path}") from None
+    kelvin, held, error = ([float(row[column]) for row in rows] for column in range(3))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2),
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(kelvin, held, marker="o")
+    top.set_ylabel("OUTP - OUTN (mV)")
+    top.grid(alpha=0.3)
+    bottom.plot(kelvin, error, marker="o")
+    bottom.axhline(0, color="grey", linewidth=0.8)
+    bottom.set_xlabel("SNS_P - SNS_N at the sampling instant (mV)")
+    bottom.set_ylabel("error at input (uV)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle("Held output and its error over the input range at tt, -0.2 to 2 mA", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: plots.py SIGNOFF_SPEC_FOLDER")
-    spec = sys.argv[1]
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py SIGNOFF_SPEC_FOLDER SWEEP_SPEC_FOLDER")
+    spec, sweeps = sys.argv[1:]
     function_plot(os.path.join(spec, "function", "tt"), os.path.join(ROOT, "doc", "function_tt.png"))
     loop_plot(os.path.join(spec, "stability", "tt"), os.path.join(ROOT, "doc", "loop_gain_tt.png"))
+    offset_plot(spec, os.path.join(ROOT, "doc", "offset_histogram.png"))
+    transfer_plot(os.path.join(sweeps, "transfer", "tt", "transfer.csv"), os.path.join(ROOT, "doc", "transfer_tt.png"))
 
 
 if __name__ == "__main__":
