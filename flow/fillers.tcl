@@ -1,0 +1,3 @@
+# Fillers before detailed routing
+filler_placement $::env(FILLER_CELLS)
+check_placement
