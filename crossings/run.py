@@ -11,14 +11,14 @@ LIMITS = "signoff/nahzero.limits.toml"
 OUT = "build/crossings"
 REPORT = "doc/crossings.md"
 
-# Bias start-up, OTA loops and the amplifier's gain at every crossing; the
-# supply bench where VDDD sits below VDDA, and the whole conversion where the
-# hot high shunt takes 2 mA to its largest voltage.
+# Bias start-up, OTA loops, gain and noise at every crossing; the supply
+# bench where VDDD sits below VDDA, and the whole conversion where the hot
+# high shunt takes 2 mA to its largest voltage.
 BENCHES = {
     "ff_hot_vddd_low": ["supply", "startup", "stability", "gain"],
     "tt_hot_shunt_wcs": ["function", "wakeup", "gain"],
 }
-SHORTEST = ["startup", "stability", "gain"]
+SHORTEST = ["startup", "stability", "gain", "noise"]
 
 PARALLEL = 4
 CORES_EACH = 2

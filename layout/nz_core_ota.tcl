@@ -421,18 +421,40 @@ proc nz_core::ota {} {
     # magnitudes and take the sign of the side.
     foreach s {-1 1} tag {P N} out {OTP OTN} {
         box values 0 0 0 0
-        magic::gencell sg13g2::rppd XRZ$tag {*}[dict merge [sg13g2::rppd_defaults] {w 0.5 l 20 bar 0 guard 0}]
+        magic::gencell sg13g2::rppd XRZ$tag {*}[dict merge [sg13g2::rppd_defaults] {w 0.5 l 10 bar 0 guard 0}]
         select cell XRZ$tag
         move to [ota_um [expr {$s < 0 ? -54.8 : 54.3}]]um 21.9um
 
-        foreach name {XCX XCC XCB} outer {55.2 31.6 8.0} size {22 22 5.8} {
+        # ZP end of the resistor up to the ZP line on Metal3
+        ota_rect metal2 [expr {$s * 54.37}] 32.385 [expr {$s * 54.73}] 32.8
+        ota_via 2 3 [expr {$s * 54.55}] 32.42 32.72 0.3
+        ota_track [expr {$s * 54.55}] 32.42 42.6 0.3
+        ota_via 2 3 [expr {$s * 54.55}] 42.25 42.55 0.3
+
+        # Miller and AZ-mode units on a 23.6 um pitch, two columns a side and
+        # rows upwards from yc. Cc takes the lower two units of the inner column.
+        set units [list XCC$tag 0 0 XCX$tag 1 0 XCC${tag}2 0 1 XCX${tag}2 1 1 \
+            XCX${tag}3 0 2 XCX${tag}4 1 2 XCX${tag}5 1 3]
+        foreach {name column row} $units {
             box values 0 0 0 0
-            magic::gencell sg13g2::cap_cmim $name$tag {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $size l $size]]
-            select cell $name$tag
-            set x [expr {$s < 0 ? -$outer : $outer - $size - 1.2}]
-            move to [ota_um $x]um [ota_um $yc]um
+            magic::gencell sg13g2::cap_cmim $name {*}[dict merge [sg13g2::cap_cmim_defaults] {w 22 l 22}]
+            select cell $name
+            set outer [expr {31.6 + 23.6 * $column}]
+            set x [expr {$s < 0 ? -$outer : $outer - 23.2}]
+            move to [ota_um $x]um [ota_um [expr {$yc + 23.6 * $row}]]um
         }
-        ota_rect metal5 [expr {$s * 31.6}] $yc [expr {$s * 32.0}] [expr {$yc + 23.2}]
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim XCB$tag {*}[dict merge [sg13g2::cap_cmim_defaults] {w 5.8 l 5.8}]
+        select cell XCB$tag
+        move to [ota_um [expr {$s < 0 ? -8.0 : 1.0}]]um [ota_um $yc]um
+
+        # Bottom plates (OTP) merged across the gaps, top plates joined on
+        # TopMetal1: ZP up the inner column, WP up the outer one and across
+        ota_rect metal5 [expr {$s * 8.4}] $yc [expr {$s * 55.2}] [expr {$yc + 70.4}]
+        ota_rect metal5 [expr {$s * 32.0}] $yc [expr {$s * 55.2}] [expr {$yc + 94.0}]
+        ota_rect metal6 [expr {$s * 9.2}] [expr {$yc + 0.8}] [expr {$s * 30.8}] [expr {$yc + 46.0}]
+        ota_rect metal6 [expr {$s * 32.8}] [expr {$yc + 0.8}] [expr {$s * 54.4}] [expr {$yc + 93.2}]
+        ota_rect metal6 [expr {$s * 9.2}] [expr {$yc + 48.0}] [expr {$s * 54.4}] [expr {$yc + 69.6}]
 
         # Bottom plates down to their tracks
         foreach outer {16.4 5.9} {
@@ -441,27 +463,29 @@ proc nz_core::ota {} {
         }
 
         # Switch devices
-        ota_rect nwell [expr {$s * 44.3}] 39.5 [expr {$s * 48.3}] 41.7
-        ota_tie n [expr {$s * 47.3}] 40.0 [expr {$s * 47.8}] 41.0
-        ota_via 1 4 [expr {$s * 47.55}] 40.1 40.5
-        ota_rect metal4 [expr {$s * 47.3}] 24.9 [expr {$s * 47.8}] 40.5
+        ota_rect nwell [expr {$s * 44.8}] 39.5 [expr {$s * 48.8}] 42.4
+        ota_tie n [expr {$s * 48.0}] 40.0 [expr {$s * 48.5}] 41.0
+        ota_via 1 4 [expr {$s * 48.25}] 40.1 40.5
+        ota_rect metal4 [expr {$s * 48.0}] 24.9 [expr {$s * 48.5}] 40.5
         ota_tie p [expr {$s * 37.0}] 39.8 [expr {$s * 37.5}] 41.2
         ota_via 1 4 [expr {$s * 37.25}] 40.2 40.6
         ota_rect metal4 [expr {$s * 20.5}] 40.0 [expr {$s * 37.5}] 41.25
         ota_stack 4 5 [expr {$s * 20.5}] 40.0 [expr {$s * 23.5}] 40.8
 
-        set devices [list XMXP$tag $pmos 1 46.0 XMXN$tag $nmos 1 42.0 XMXS$tag $nmos 0.3 39.5]
-        foreach {name type w outer} $devices {
-            set x [expr {$s < 0 ? -$outer : $outer - 1.08}]
-            ota_mos $name $type $w 0.4 1 $x 40.0
+        set devices [list XMXP$tag $pmos 2 2 47.3 XMXN$tag $nmos 2 2 42.8 XMXS$tag $nmos 0.3 1 39.5]
+        foreach {name type w nf outer} $devices {
+            set width [expr {0.3 + 0.78 * $nf}]
+            set x [expr {$s < 0 ? -$outer : $outer - $width}]
+            ota_mos $name $type $w 0.4 $nf $x 40.0
         }
 
-        # Terminals by magnitude of x: ZP up to its line, WP and OTP down to theirs
-        foreach x {45.85 41.85} {
-            ota_v1 [expr {$s * $x}] 40.3 40.7
-            ota_rect metal2 [expr {$s * ($x - 0.13)}] 40.3 [expr {$s * ($x + 0.13)}] 42.6
+        # Terminals by magnitude of x. The two-finger halves have ZP on their
+        # outer strips, up to its line, and WP in the middle, down to its line.
+        foreach x {41.09 42.65 45.59 47.15} {
+            ota_v1 [expr {$s * $x}] 41.5 41.9
+            ota_rect metal2 [expr {$s * ($x - 0.13)}] 41.5 [expr {$s * ($x + 0.13)}] 42.6
         }
-        foreach x {45.07 41.07 39.35} {
+        foreach x {41.87 46.37 39.35} {
             ota_col [expr {$s * $x}] 39.2 40.2
             ota_v1 [expr {$s * $x}] 39.2 39.6
         }
@@ -473,15 +497,18 @@ proc nz_core::ota {} {
         ota_pin metal2 $out [expr {$s * $edge}] 38.45 [expr {$s * ($edge - 1)}] 38.95
         ota_via 2 3 [expr {$s * 15.5}] 38.5 38.9
 
-        # Phase lines out to the gates
+        # Phase lines out to the gates, each finger pair joined over its top
+        foreach x {41.3 45.8} {
+            ota_rect metal1 [expr {$s * $x}] 42.14 [expr {$s * ($x + 1.14)}] 42.3
+        }
         ota_stack 2 3 [expr {$s * 12.75}] 44.6 [expr {$s * 13.25}] 45.0
         ota_stack 2 3 [expr {$s * 13.75}] 45.3 [expr {$s * 14.25}] 45.7
-        foreach x {45.46 38.96} pad {41.14 40.44} {
+        foreach x {46.37 38.96} pad {42.14 40.44} {
             ota_col [expr {$s * $x}] $pad 45.0
             ota_v1 [expr {$s * $x}] 44.6 45.0
         }
-        ota_col [expr {$s * 41.46}] 41.14 45.7
-        ota_v1 [expr {$s * 41.46}] 45.3 45.7
+        ota_col [expr {$s * 41.87}] 42.14 45.7
+        ota_v1 [expr {$s * 41.87}] 45.3 45.7
 
         # Top plates down through TopMetal1
         foreach outer {29.0 50.8} y {42.2 39.2} {
@@ -493,8 +520,8 @@ proc nz_core::ota {} {
     }
 
     # Both sides of each phase line meet here, far above the summing pair
-    ota_rect metal2 -45.64 44.6 45.64 45.0
-    ota_rect metal2 -41.64 45.3 41.64 45.7
+    ota_rect metal2 -46.5 44.6 46.5 45.0
+    ota_rect metal2 -42.0 45.3 42.0 45.7
 
     # MID joins both bypass capacitors over the axis
     ota_stack 3 6 -0.9 45.0 0.9 46.8

@@ -215,65 +215,66 @@ proc nz_core::switches {} {
             dict lappend span $net [expr {$side * $x}]
         }
 
-        # Auto-zero gates, turned so that the gates run along x. In the
-        # comments below local X points at the summing line.
+        # Auto-zero gates, turned so that the gates run along x, with the NMOS
+        # outside and the PMOS inside. Their gates face away from each other, so
+        # the strips between the two diffusions run straight across: OUTP at the
+        # edges, a grounded strip over each gate and INN in the middle.
         set outp [nz_core::sw_net $side OUTP]
-        set turn [expr {$side == 1 ? -90 : 90}]
-        set az {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 w 2 l 0.4 nf 2}
-        set x0 -4.1
-        foreach {name type yc gate lane} {MAZNP nmos 4.25 AZ -7.4  MAZPP pmos 6.75 AZB -6.8} {
-            # The PMOS well reaches 0.13 um further past the open gate end,
-            # so that cell is not centred on its origin.
-            set shift [expr {$type eq "pmos" ? $side * 0.065 : 0}]
-            nz_core::sw_place [nz_core::sw_name $side $name] sg13_lv_$type $az \
-                [expr {$side * $x0}] $yc $turn $shift
+        set az {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 w 0.5 l 1.2 nf 2}
+        set yc 5.55
+        set xn -5.15
+        set xp -3.8
+        set xm [expr {($xn + $xp) / 2.0}]
+        nz_core::sw_place [nz_core::sw_name $side MAZNP] sg13_lv_nmos $az \
+            [expr {$side * $xn}] $yc [expr {-90 * $side}]
+        # The PMOS well reaches 0.13 um further past the open gate end, so that
+        # cell is not centred on its origin.
+        nz_core::sw_place [nz_core::sw_name $side MAZPP] sg13_lv_pmos $az \
+            [expr {$side * $xp}] $yc [expr {90 * $side}] [expr {-0.065 * $side}]
 
-            # gate contacts out to the gate lane
-            nz_core::sw_rect $side metal1 [expr {$x0 - 1.205}] [expr {$yc - 0.57}] [expr {$x0 - 1.045}] [expr {$yc + 0.57}]
-            nz_core::sw_rect $side metal1 [expr {$x0 - 1.5}] [expr {$yc - 0.15}] [expr {$x0 - 1.2}] [expr {$yc + 0.15}]
-            nz_core::sw_via $side 1 [expr {$x0 - 1.35}] $yc
-            nz_core::sw_rect $side metal2 [expr {$lane - 0.15}] [expr {$yc - 0.15}] [expr {$x0 - 1.2}] [expr {$yc + 0.15}]
-            nz_core::sw_via $side 2 $lane $yc
-            nz_core::sw_lane $side $lane $yc [dict get $track $gate]
-            dict lappend span $gate [expr {$side * $lane}]
-
-            # Grounded strips over both gates keep the INN and OUTP diffusions
-            # apart. Each one ends in a via stack up to the Metal3 shield.
-            foreach s {1 -1} {
-                set a [expr {$yc + $s * 0.31}]
-                set b [expr {$yc + $s * 0.47}]
-                set c [expr {$yc + $s * 0.61}]
-                set d [expr {$yc + $s * 0.81}]
-                nz_core::sw_rect $side metal1 [expr {$x0 - 0.835}] [expr {min($a, $b)}] [expr {$x0 + 1.21}] [expr {max($a, $b)}]
-                foreach layer {metal1 via1 via2} {
-                    nz_core::sw_rect $side $layer [expr {$x0 + 1.21}] [expr {min($a, $c)}] [expr {$x0 + 1.51}] [expr {max($a, $c)}]
-                }
-                nz_core::sw_rect $side metal2 [expr {$x0 + 1.21}] [expr {min($a, $d)}] [expr {$x0 + 1.51}] [expr {max($a, $d)}]
-            }
-
-            # INN from the middle diffusion straight into the summing line
-            nz_core::sw_rect $side metal1 [expr {$x0 + 1.0}] [expr {$yc - 0.13}] [expr {$x0 + 1.75}] [expr {$yc + 0.13}]
-            nz_core::sw_rect $side metal1 [expr {$x0 + 1.75}] [expr {$yc - 0.15}] [expr {$x0 + 2.05}] [expr {$yc + 0.15}]
-            nz_core::sw_via $side 1 [expr {$x0 + 1.9}] $yc
-            nz_core::sw_rect $side metal2 [expr {$x0 + 1.75}] [expr {$yc - 0.15}] -1.35 [expr {$yc + 0.15}]
-            nz_core::sw_via $side 2 -1.5 $yc
-
-            # OUTP from both outer diffusions, joined on Metal3 behind the gate contacts
-            foreach s {1 -1} {
-                set a [expr {$yc + $s * 0.7}]
-                set b [expr {$yc + $s * 1.0}]
-                foreach layer {metal1 via1} {
-                    nz_core::sw_rect $side $layer [expr {$x0 - 0.835}] [expr {min($a, $b)}] [expr {$x0 - 0.535}] [expr {max($a, $b)}]
-                }
-                nz_core::sw_rect $side metal2 [expr {$x0 - 1.135}] [expr {min($a, $b)}] [expr {$x0 - 0.535}] [expr {max($a, $b)}]
-                nz_core::sw_rect $side via2 [expr {$x0 - 1.135}] [expr {min($a, $b)}] [expr {$x0 - 0.835}] [expr {max($a, $b)}]
-            }
-            nz_core::sw_rect $side metal3 [expr {$x0 - 1.135}] [expr {$yc - 1.0}] [expr {$x0 - 0.835}] [expr {$yc + 1.0}]
-            nz_core::sw_rect $side metal3 -6.35 [expr {$yc + 0.7}] [expr {$x0 - 0.835}] [expr {$yc + 1.0}]
+        # Strips from one diffusion to the other
+        set left [expr {$xn - 0.085}]
+        set right [expr {$xp + 0.085}]
+        nz_core::sw_rect $side metal1 $left [expr {$yc - 0.13}] $right [expr {$yc + 0.13}]
+        foreach {y1 y2} {0.35 1.23  1.45 1.71} {
+            nz_core::sw_rect $side metal1 $left [expr {$yc + $y1}] $right [expr {$yc + $y2}]
+            nz_core::sw_rect $side metal1 $left [expr {$yc - $y2}] $right [expr {$yc - $y1}]
         }
-        nz_core::sw_lane $side -6.2 5.1 [dict get $track OUT]
+
+        # Gate bars up to their lanes
+        foreach {x gate} [list [expr {$xn - 0.375}] AZ [expr {$xp + 0.375}] AZB] {
+            nz_core::sw_rect $side metal1 [expr {$x - 0.08}] [expr {$yc - 1.37}] [expr {$x + 0.08}] [expr {$yc + 2.2}]
+            nz_core::sw_via13 $side $x [expr {$yc + 2.2}] 1
+            nz_core::sw_lane $side $x [expr {$yc + 2.2}] [dict get $track $gate]
+            dict lappend span $gate [expr {$side * $x}]
+        }
+
+        # INN into the summing line on Metal2, between grounded bands that
+        # pass over the PMOS gate to the Metal3 shield
+        nz_core::sw_rect $side via1 [expr {$xm - 0.2}] [expr {$yc - 0.13}] [expr {$xm + 0.2}] [expr {$yc + 0.13}]
+        nz_core::sw_rect $side metal2 [expr {$xm - 0.2}] [expr {$yc - 0.13}] -1.35 [expr {$yc + 0.13}]
+        nz_core::sw_via $side 2 -1.5 $yc
+        foreach s {1 -1} {
+            set a [expr {$yc + $s * 0.37}]
+            set b [expr {$yc + $s * 1.2}]
+            nz_core::sw_rect $side metal2 [expr {$xm - 0.2}] [expr {min($a, $b)}] -2.59 [expr {max($a, $b)}]
+            set a [expr {$yc + $s * 0.5}]
+            set b [expr {$yc + $s * 1.1}]
+            nz_core::sw_rect $side via1 [expr {$xm - 0.2}] [expr {min($a, $b)}] [expr {$xm + 0.2}] [expr {max($a, $b)}]
+            nz_core::sw_rect $side via2 -2.89 [expr {min($a, $b)}] -2.59 [expr {max($a, $b)}]
+        }
+
+        # OUTP from both edge strips out past the NMOS gate, joined on its lane
+        foreach s {1 -1} {
+            set a [expr {$yc + $s * 1.45}]
+            set b [expr {$yc + $s * 1.71}]
+            nz_core::sw_rect $side via1 [expr {$xm - 0.2}] [expr {min($a, $b)}] [expr {$xm + 0.2}] [expr {max($a, $b)}]
+            nz_core::sw_rect $side metal2 -6.35 [expr {min($a, $b)}] [expr {$xm + 0.2}] [expr {max($a, $b)}]
+            nz_core::sw_via $side 2 -6.2 [expr {$yc + $s * 1.58}]
+        }
+        nz_core::sw_lane $side -6.2 [expr {$yc - 1.58}] [dict get $track OUT]
         dict lappend span $outp [expr {$side * -6.2}]
-        lappend wells {-5.315 -2.695 5.51}
+        lappend wells [list [expr {$xp - 0.655}] [expr {$xp + 0.465}] [expr {$yc - 2.04}]]
 
         # Well ties under the VDDA rail
         foreach well $wells {

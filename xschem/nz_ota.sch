@@ -390,7 +390,7 @@ T {matches M8P} 1240 80 0 0 0.2 0.2 {}
 T {Miller compensation} -60 180 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=RZP
 w=0.5e-6
-l=20e-6
+l=10e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -399,13 +399,14 @@ m=1
 }
 C {lab_pin.sym} 0 250 0 1 {name=l101 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 0 310 0 1 {name=l102 sig_type=std_logic lab=ZP}
-T {about 10 kohm, above 1/gm of M5P,
-moves the Miller zero into the left
-half plane, worth 8 degrees in AZ} -60 340 0 0 0.2 0.2 {}
+T {about 5 kohm, above 1/gm of M5P, keeps
+the Miller zero in the left half plane.
+Short, because its thermal noise reaches
+the storing node in AZ.} -60 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 260 280 0 0 {name=RZN
 w=0.5e-6
-l=20e-6
+l=10e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -425,9 +426,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 250 0 1 {name=l105 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 520 310 0 1 {name=l106 sig_type=std_logic lab=OUTP}
-T {about 0.75 pF, sized with CXP for
-65 degrees in AZ at the worst corner
-and crossing. Bottom plate on the output.} 460 340 0 0 0.2 0.2 {}
+T {two units of about 0.75 pF with CCP2,
+which set the amplify-phase noise and a
+time constant of 0.2 to 0.4 us. Bottom
+plate on the output.} 460 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 780 280 0 0 {name=CCN
 model=cap_cmim
@@ -449,8 +451,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1040 250 0 1 {name=l109 sig_type=std_logic lab=WP}
 C {lab_pin.sym} 1040 310 0 1 {name=l110 sig_type=std_logic lab=OUTP}
-T {AZ-mode capacitor equal to CCP,
-halves the crossover in SETTLE and AZ} 980 340 0 0 0.2 0.2 {}
+T {AZ-mode capacitor, five units of CCP's
+size with CXP2 to CXP5. They cut the AZ
+crossover to about 1.4 to 2.6 MHz, so less
+OTA noise is sampled onto Cs.} 980 340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1300 280 0 0 {name=CXN
 model=cap_cmim
@@ -466,8 +470,8 @@ T {matches CXP} 1240 340 0 0 0.2 0.2 {}
 T {AZ-mode switches} -60 440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MXNP
 l=0.4u
-w=1u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -477,13 +481,13 @@ C {lab_pin.sym} -20 540 0 0 {name=l114 sig_type=std_logic lab=AZC}
 C {lab_pin.sym} 20 570 0 1 {name=l115 sig_type=std_logic lab=WP}
 C {lab_pin.sym} 20 540 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {L 0.4 um conducts at 0.55 V on ss_cold.
-Its 10 kohm or so adds to RZP and sets a
-left-half-plane zero for CXP.} -60 600 0 0 0.2 0.2 {}
+4 um, so that its own noise stays small
+beside the five CXP units.} -60 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 540 0 0 {name=MXPP
 l=0.4u
-w=1u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -496,8 +500,8 @@ T {PMOS half for FP up to 0.9 V at ff_hot} 200 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MXNN
 l=0.4u
-w=1u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -510,8 +514,8 @@ T {matches MXNP} 460 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 540 0 0 {name=MXPN
 l=0.4u
-w=1u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -552,3 +556,95 @@ C {lab_pin.sym} 1320 570 0 1 {name=l135 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1320 540 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {matches MXSP} 1240 600 0 0 0.2 0.2 {}
 
+T {Further compensation units, each as CCP} -60 740 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=CCP2
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 810 0 1 {name=l300 sig_type=std_logic lab=ZP}
+C {lab_pin.sym} 0 870 0 1 {name=l301 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 260 840 0 0 {name=CCN2
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 260 810 0 1 {name=l302 sig_type=std_logic lab=ZN}
+C {lab_pin.sym} 260 870 0 1 {name=l303 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=CXP2
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 520 810 0 1 {name=l304 sig_type=std_logic lab=WP}
+C {lab_pin.sym} 520 870 0 1 {name=l305 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 780 840 0 0 {name=CXP3
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 780 810 0 1 {name=l306 sig_type=std_logic lab=WP}
+C {lab_pin.sym} 780 870 0 1 {name=l307 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 1040 840 0 0 {name=CXP4
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 810 0 1 {name=l308 sig_type=std_logic lab=WP}
+C {lab_pin.sym} 1040 870 0 1 {name=l309 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CXP5
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 1010 0 1 {name=l310 sig_type=std_logic lab=WP}
+C {lab_pin.sym} 0 1070 0 1 {name=l311 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 260 1040 0 0 {name=CXN2
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 260 1010 0 1 {name=l312 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 260 1070 0 1 {name=l313 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=CXN3
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1010 0 1 {name=l314 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 520 1070 0 1 {name=l315 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=CXN4
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 780 1010 0 1 {name=l316 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 780 1070 0 1 {name=l317 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 1040 1040 0 0 {name=CXN5
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1010 0 1 {name=l318 sig_type=std_logic lab=WN}
+C {lab_pin.sym} 1040 1070 0 1 {name=l319 sig_type=std_logic lab=OUTN}
+T {CCP2 matches CCP, CXP2 to CXP5 and CXN2 to CXN5 match CXP} -60 1220 0 0 0.2 0.2 {}

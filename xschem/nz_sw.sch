@@ -447,13 +447,13 @@ C {lab_pin.sym} 2160 -770 0 1 {name=l108 sig_type=std_logic lab=XN}
 
 
 T {Auto-zero gates, INN to OUTP and INP to OUTN} 660 -680 0 0 0.4 0.4 {}
-T {L = 0.4 um, where the NMOS threshold falls to about 0.40 V at ss_cold. 4 um a half gives
-about 3.0 kohm at 0.55 V, 1.08 V and 0 C, inside the 4 kohm that keeps its pole clear of the auto-zero crossover.
+T {1/1.2 um a half. Its resistance with Cs is a pole that limits the OTA noise reaching the storing node,
+and it stays clear of the auto-zero crossover, which the five AZ-mode units hold near 1.4 MHz at ss_cold.
 No dummies: the two halves switch one inverter apart, so a dummy on either complement
 adds charge instead of cancelling it.} 660 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -560 0 0 {name=MAZNP
-l=0.4u
-w=4u
+l=1.2u
+w=1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -464,8 +464,8 @@ C {lab_pin.sym} 680 -560 0 0 {name=l118 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 720 -530 0 1 {name=l119 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 720 -560 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MAZPP
-l=0.4u
-w=4u
+l=1.2u
+w=1u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -477,8 +477,8 @@ C {lab_pin.sym} 920 -530 0 1 {name=l123 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 -560 0 1 {name=l124 sig_type=std_logic lab=VDDA}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MAZNN
-l=0.4u
-w=4u
+l=1.2u
+w=1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -489,8 +489,8 @@ C {lab_pin.sym} 680 -400 0 0 {name=l134 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 720 -370 0 1 {name=l135 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 720 -400 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MAZPN
-l=0.4u
-w=4u
+l=1.2u
+w=1u
 ng=2
 m=1
 model=sg13_lv_pmos

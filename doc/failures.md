@@ -36,6 +36,8 @@ Each entry says what failed, why, and what fixed it. They are in the order they 
 
 **Outputs latched at 0 V at ss, 0 C and 1.32 V.** This showed up in the crossing runs once Cc was cut to 0.75 pF. Half of each second-stage sink sat on NBIAS, which was still rising when the 2 us preset ended. The sinks then outran M5, the output common mode fell, the input common mode followed it through the AZ gates, the tail starved and the outputs went to 0 V. The 1.84 pF Cc had only slowed the fall enough to hide it. The whole sink now sits on CMC, which the hold capacitors pull down with the outputs, so a falling output cuts its own sink. The case is kept as the row gain_ss_cold_high_supply.
 
+**Sampled noise over its limit.** The first noise estimate on the extracted core of commit 943da01 gave 178, 158 and 206 uV at tt, ss_cold and ff_hot against 150 uV. Most of it was OTA noise stored on Cs as the AZ gates open: with Cc and the AZ-mode capacitor at 0.75 pF each (R20) the auto-zero crossover was 6 MHz, and the second stage, the nulling resistors and the 4/0.4 um AZ gates let noise up to about 100 MHz reach the storing nodes. Trials on the schematic at ff_hot, one change added at a time: AZ-mode capacitor of five units with 4 um switches 168 uV, AZ gates 1/0.4 um 155, nulling resistor halved 147, AZ gates 1/0.8 um 140, Cc of two units 135, AZ gates 1/1.2 um 130 (pm_az 69 degrees at ss_cold), and 1/1.6 um 127 (pm_az 66 degrees, not taken). The design now has the 1/1.2 um AZ gates, Cc of two units, an AZ-mode capacitor of five units with 4 um switches and a 5 kohm nulling resistor. The AZ crossover sits at 1.4 to 2.6 MHz, and the smaller AZ gates also put less charge on the summing nodes.
+
 ## Switch network and conversion benches (nz_sw)
 
 **Operating point failed for some mismatch draws.** Three of ten seeded offset runs at tt stopped with "timestep too small" after a failed operating point, because in power-down the summing nodes, bottom plates and CMFB control node are held only by leakage. The conversion decks start their transient from a discharged macro (`uic`), which agrees with the operating-point runs within 0.4 uV on the same seed.
