@@ -17,6 +17,17 @@ def write_wrdata(path, names, rows, digits=12):
             handle.write(" " + " ".join(f"{value:.{digits}e}" for value in row) + "\n")
 
 
+def parse_figures(text):
+    """{name: value} from lines "name = number", the last value under each name."""
+    found = {}
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator:
+            raise AssertionError(f"unparsed line: {line!r}")
+        found[name] = float(value)
+    return found
+
+
 def run_post(script, folder):
     """Run a post-processor on a folder; return its exit code and {name: [values]}."""
     result = subprocess.run([sys.executable, script, folder], capture_output=True, text=True)

@@ -7,6 +7,8 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from postrun import parse_figures  # noqa: E402
 SCRIPT = os.path.join(ROOT, "flow", "figures.py")
 CASES = os.path.join(ROOT, "tests", "cases", "flow")
 
@@ -18,13 +20,7 @@ def case(name):
 def run(report, drc):
     """Exit code and {name: value} printed by figures.py."""
     result = subprocess.run([sys.executable, SCRIPT, report, drc], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator:
-            raise AssertionError(f"unparsed line from figures.py: {line!r}")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, parse_figures(result.stdout)
 
 
 class AlteredReport:

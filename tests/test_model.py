@@ -13,6 +13,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, MODEL)
 
 import fit  # noqa: E402
+from postrun import parse_figures  # noqa: E402
 import waves  # noqa: E402
 from postrun import high, write_wrdata  # noqa: E402
 
@@ -71,13 +72,7 @@ def write_shunt(folder, resistance):
 
 def run_fit(mode, folder):
     result = subprocess.run([sys.executable, SCRIPT, mode, folder], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator:
-            raise AssertionError(f"unparsed line from fit.py: {line!r}")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, parse_figures(result.stdout)
 
 
 def point(kelvin, held, ready=15.75 * US):

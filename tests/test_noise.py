@@ -14,6 +14,8 @@ LISTING = os.path.join(ROOT, "tests", "cases", "noise", "listing.txt")
 
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import noise as post  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from postrun import parse_figures  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FREQUENCIES = [100 * 10 ** (k / 10) for k in range(91)]
@@ -141,11 +143,7 @@ class NoisePost(unittest.TestCase):
     def figures(self):
         result = self.run_post()
         self.assertEqual(result.returncode, 0, result.stderr)
-        found = {}
-        for line in result.stdout.splitlines():
-            name, value = line.split(" = ")
-            found[name] = float(value)
-        return found
+        return parse_figures(result.stdout)
 
     def expected(self):
         low = lower_limit()

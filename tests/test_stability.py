@@ -11,6 +11,8 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "post", "stability.py")
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from postrun import parse_figures  # noqa: E402
 
 FREQUENCIES = [100 * 10 ** (k / 20) for k in range(141)]
 
@@ -134,11 +136,7 @@ class StabilityPost(unittest.TestCase):
     def figures(self):
         result = self.run_post()
         self.assertEqual(result.returncode, 0, result.stderr)
-        found = {}
-        for line in result.stdout.splitlines():
-            name, value = line.split(" = ")
-            found[name] = float(value)
-        return found
+        return parse_figures(result.stdout)
 
     def test_known_margins(self):
         self.write_all()

@@ -244,31 +244,9 @@ def sampled_ktc(temperature, capacitance):
     return 2 * BOLTZMANN * temperature / capacitance
 
 
-def read_point(path):
-    """The single row that wrdata writes for an operating point, by vector name."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise waves.WaveError(f"cannot read {path}: {error.strerror}") from None
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
-        raise waves.WaveError(f"{path}: expected one named row")
-    try:
-        return dict(zip(rows[0], (float(cell) for cell in rows[1])))
-    except ValueError:
-        raise waves.WaveError(f"{path}: the row is not numeric") from None
-
-
 def check_hold(folder, transient, name, at):
-    point = read_point(os.path.join(folder, f"noise_op_{name}.txt"))
-    scale = waves.column(transient, "time")
-    for node in HELD_NODES:
-        if node not in point:
-            raise waves.WaveError(f"operating point {name} lacks {node}")
-        target = waves.value_at(scale, waves.column(transient, node), at)
-        if abs(point[node] - target) > HOLD_TOLERANCE:
-            raise waves.WaveError(
-                f"operating point {name}: {node} is {point[node]:.4f} V against {target:.4f} V in the transient")
+    path = os.path.join(folder, f"noise_op_{name}.txt")
+    waves.check_hold(path, transient, HELD_NODES, at, HOLD_TOLERANCE)
 
 
 def check_solver(folder):
@@ -300,14 +278,14 @@ def rppd_ratio(folder, temperature):
 def stored_factor(folder):
     """(Cs + Cf + Cp)/Cs from the beta probe in AMP, as the AZ run applied it."""
     path = os.path.join(folder, "noise_beta.txt")
-    point = read_point(path)
+    point = waves.read_point(path)
     if "beta" not in point:
         raise waves.WaveError(f"{path}: no beta")
     beta = point["beta"]
     if not 0 < beta < 1:
         raise waves.WaveError(f"{path}: beta {beta:g} is not a capacitive divider")
     factor = 1 / (GAIN * beta)
-    applied = read_point(os.path.join(folder, "noise_op_az.txt")).get("parasitic")
+    applied = waves.read_point(os.path.join(folder, "noise_op_az.txt")).get("parasitic")
     if applied is None or abs(applied - (factor - 1)) > 1e-4 * factor:
         raise waves.WaveError(f"the AZ run applied a parasitic term of {applied}, not {factor - 1:.6f}")
     return factor

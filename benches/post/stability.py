@@ -89,31 +89,9 @@ def margin(folder, name, mode):
     return phase_margin(frequency, gain)
 
 
-def read_point(path):
-    """The single row that wrdata writes for an operating point, by vector name."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise waves.WaveError(f"cannot read {path}: {error.strerror}") from None
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
-        raise waves.WaveError(f"{path}: expected one named row")
-    try:
-        return dict(zip(rows[0], (float(cell) for cell in rows[1])))
-    except ValueError:
-        raise waves.WaveError(f"{path}: the row is not numeric") from None
-
-
 def check_hold(folder, transient, name, at):
-    point = read_point(os.path.join(folder, f"stability_op_{name}.txt"))
-    scale = waves.column(transient, "time")
-    for node in HELD_NODES:
-        if node not in point:
-            raise waves.WaveError(f"operating point {name} lacks {node}")
-        target = waves.value_at(scale, waves.column(transient, node), at)
-        if abs(point[node] - target) > HOLD_TOLERANCE:
-            raise waves.WaveError(
-                f"operating point {name}: {node} is {point[node]:.4f} V against {target:.4f} V in the transient")
+    path = os.path.join(folder, f"stability_op_{name}.txt")
+    waves.check_hold(path, transient, HELD_NODES, at, HOLD_TOLERANCE)
 
 
 def main():

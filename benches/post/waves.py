@@ -118,3 +118,30 @@ def figure(name, value):
     if not math.isfinite(value):
         raise WaveError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def read_point(path):
+    """The single row that wrdata writes for an operating point, by vector name."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror}") from None
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise WaveError(f"{path}: expected one named row")
+    try:
+        return dict(zip(rows[0], (float(cell) for cell in rows[1])))
+    except ValueError:
+        raise WaveError(f"{path}: the row is not numeric") from None
+
+
+def check_hold(path, transient, nodes, at, tolerance):
+    """Each held node of the operating point in path must equal the transient at time at."""
+    point = read_point(path)
+    scale = column(transient, "time")
+    for node in nodes:
+        if node not in point:
+            raise WaveError(f"{path} lacks {node}")
+        target = value_at(scale, column(transient, node), at)
+        if abs(point[node] - target) > tolerance:
+            raise WaveError(f"{path}: {node} is {point[node]:.4f} V against {target:.4f} V in the transient")

@@ -351,6 +351,10 @@ module seq_tb;
   task automatic reset_pulse();
     @(posedge clk);
     #(SKEW);
+    reset_now();
+  endtask
+
+  task automatic reset_now();
     rst_n = 1'b0;
     #1;
     check_reset();
@@ -462,12 +466,7 @@ module seq_tb;
     if (target != OFF && length(target) > 2) clocks(length(target) / 2);
     else #(10.0);
     if (state != target) fail("coverage", $sformatf("reset in %s", name(state)));
-    rst_n = 1'b0;
-    #1;
-    check_reset();
-    clocks(2);
-    rst_n = 1'b1;
-    diverged = 0;
+    reset_now();
     wait_state(DONE);
     en = 1'b0;
     settle_off();
