@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists. R18 to R21 come from a review of the first circuit, R22 to R25 from a review of the layout plan, and R26 from the crossing runs. Run B is ``signoff sim`` of the offset and gain benches on commit 1138c7d (schematic), run D is ``signoff run`` of both configurations on commit 7703284 (extracted core), and run E is ``make crossings`` on commit a647bcb, whose design equals that of 7703284.
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the sequencer's orders, the CPU time of the longest run) and reported only faults they could show. R1 to R13 come from that first reading, R14 to R17 from a second one. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it. Figures quoted as run A come from ``signoff run signoff/nahzero.toml`` on commit e65cae3, schematic netlists. R18 to R21 come from a review of the first circuit, R22 to R25 from a review of the layout plan, and R26 from the crossing runs. Run B is ``signoff sim`` of the offset and gain benches on commit 1138c7d (schematic), run D is ``signoff run`` of both configurations on commit 7703284 (extracted core), and run E is ``make crossings`` on commit a647bcb, whose design equals that of 7703284. R27 comes from the first noise estimate and R28 from run F. Run F is the CI run (``.ci/run``) on a fresh clone of commit 31c255f, which holds the change of R27, and run G is ``make crossings`` on commit 7a1a44c, whose circuit and layout equal those of 31c255f.
 
 .. list-table::
    :header-rows: 1
@@ -41,17 +41,17 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - Header and power-down gates driven from VDDD while the headers sit on VDDA. With VDDD 0.24 V below VDDA a header leaks about 18 uA.
      - serious
      - The two inverters of the power-down drive run on VDDA (nz_drive).
-     - The crossing run with VDDD 0.1 V below VDDA at ff_hot belongs with the corner runs and is listed in the pending list. A first hand run of the supply bench gave 52.9 nA, but the sequencer's bridge then still drove its high level at VDDA, so that run does not yet stress the first VDDA inverter.
+     - The supply bench with VDDD 0.1 V below VDDA at ff_hot, a crossing run (see R21).
    * - R7
      - A one-cycle EN pulse, or EN falling before HOLD, raised READY for one cycle, and reset release was not synchronised.
      - minor
      - EN is a level and any state with EN low heads for OFF. Reset asserts at once and releases through two flops on CLK.
-     - The sequencer bench, not built yet and listed.
+     - The sequencer testbench (row seq_bench), which drops EN in every state, sends a one-clock EN pulse and asserts reset in every state: 0 failures in run F. The reset test (row seq_reset): 0 unknown outputs.
    * - R8
      - Gates held low in power-down would have closed every PMOS half and tied VCM to the unpowered outputs.
      - minor
      - Every switch is open in OFF and DONE (NMOS gates low, PMOS gates high).
-     - The supply bench's VCM current in power-down (4.1 nA at ff_hot). The output word check belongs to the sequencer bench, not built yet.
+     - The supply bench's VCM current in power-down (5.0 nA at ff_hot, run F), and the sequencer testbench, which checks every switch open in OFF and DONE (0 failures, run F).
    * - R9
      - The sign is set by wiring: SNS_P's Cs must go to INN, whose AZ gate and Cf go to OUTP.
      - minor
@@ -61,17 +61,17 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The shunt reaches about 12.9 ohm at wcs and 70 C, so 2 mA gives 26 mV and 0.29 to 0.81 V per side.
      - minor
      - Outputs linear over 0.28 to 0.82 V per side.
-     - A hand run of the function bench at tt, 70 C and wcs passives held 499 mV with -59 uV of error. The recorded crossing run is listed as pending.
+     - The crossing run at 2 mA with the shunt at wcs and 70 C (tt_hot_shunt_wcs in runs E and G).
    * - R11
      - A planted fault aimed at the offset row would rerun 90 samples.
      - minor
-     - No fault is aimed at the offset row. The circuit fault is aimed at the gain row.
-     - The [[fault]] entry in the configuration.
+     - No fault is aimed at the offset row. Both circuit faults are aimed at the gain row, the logic fault at the sequencer testbench.
+     - The [[fault]] entries in the configurations.
    * - R12
      - A CMFB refresh edge near the sampling instant kicks the stored charge.
      - minor
      - Refresh stops after the first two clocks of AZ, 1.5 us before the sampling instant.
-     - The offset bench measures what remains. The edge order belongs to the sequencer bench, not built yet.
+     - The offset bench measures what remains. The sequencer testbench checks that the refresh stops at least 1 us before the sampling instant and is absent in HOLD (0 failures, run F).
    * - R13
      - A switch PMOS whose n-well sat on a gated rail would see VCM on its p+ diffusion with the well at 0 V in power-down.
      - minor
@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - READY stayed high as long as EN did, while the held value droops and the CMFB is not refreshed, so a late read could be far off.
      - minor
      - READY falls 20 clocks (10 us) after it rises, and the macro powers down until EN falls. The read window is stated in the pin table.
-     - The wake-up bench takes its final value at the end of that window (hold droop under 0.04 mV in run A). The timeout check belongs to the sequencer bench, not built yet.
+     - The wake-up bench takes its final value at the end of that window (hold droop under 0.04 mV in run A, 0.25 mV at ff_hot in run F). The sequencer testbench checks that READY falls 20 clocks after it rises.
    * - R17
      - With the cell's negative terminal on ISNS and the converter grounded, as the pin text suggested, the current flows out of ISNS and the output reads -400 mV at 2 mA.
      - serious
@@ -101,16 +101,16 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The AZ gates' dummies switched one inverter away from the devices they were meant to cancel and added charge of the switch's own sign. Offset after auto-zero at ff_hot, 30 samples on the schematic: 198 uV with them.
      - serious
      - The four AZ-gate dummies are gone. The bottom-plate switches keep their half-size dummies.
-     - Offset row. Run B: 66.3, 48.7 and 89.6 uV at tt, ss_cold and ff_hot (run A: 113, 69 and 198 uV). Run D, extracted: 100.7, 77.5 and 82.5 uV.
+     - Offset row. Run B: 66.3, 48.7 and 89.6 uV at tt, ss_cold and ff_hot (run A: 113, 69 and 198 uV). Run D, extracted: 100.7, 77.5 and 82.5 uV. Run F, after R27: 102.3, 58.7 and 111.6 uV.
    * - R19
      - Gain of 19.864 at ff, 70 C and 1.08 V (run B). The stage-one cascodes sat 87 mV in triode, because stage one has only about 0.27 V between FP and the tail there and the VC1 diode gave it all to the input pair.
      - serious
      - Loads M3 and second-stage PMOS M5 doubled in width, which lifts FP, and MBD1 shortened to L = 2 um, which gives the cascode the rest. Every stage-one device keeps 20 mV or more over saturation at every corner and crossing.
-     - The project's row gain_ff_hot_low_supply: 19.935 extracted (run D). Gain at every crossing 19.925 or more (run E).
+     - The project's row gain_ff_hot_low_supply: 19.935 extracted (run D), 19.937 (run F). Gain at every crossing 19.925 or more (run E).
    * - R20
      - Cc and the AZ-mode capacitors of 1.84 pF gave 81 to 90 degrees, about 4,900 um2 of MIM and a slower amplify phase than needed.
      - minor
-     - Cc and the AZ-mode capacitors are 22 um squares (about 0.75 pF) and the nulling resistor about 10 kohm (rppd 0.5 by 20 um), 1,936 um2 of MIM in all. The sampled OTA noise in AZ rises with the wider crossover, which the noise row will show.
+     - Cc and the AZ-mode capacitors are 22 um squares (about 0.75 pF) and the nulling resistor about 10 kohm (rppd 0.5 by 20 um), 1,936 um2 of MIM in all. The sampled OTA noise in AZ rose with the wider crossover and missed its row, so R27 took part of this back.
      - pm_az 66.9 degrees at worst (ff_hot, run D) and 63.0 at ss with bcs passives (run E). pm_amp 88.6 at worst.
    * - R21
      - VDDD below VDDA was never simulated, because the sequencer's bridges drove VDDA's level.
@@ -121,12 +121,12 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The stability probes had no node once the core was drawn, since the OTA output, Cc, the AZ gate and the CMFB capacitors are one net of the extraction.
      - serious
      - nz_core brings out OTP and OTN apart from OUTP and OUTN, and INP, INN and CMC, as pins. nz_top joins OTP to OUTP, and the stability and core benches put their probes and holders on those pins.
-     - core_pm_az on the extracted core alone: 67.9, 69.5 and 64.4 degrees at tt, ss_cold and ff_hot (run D). pm_az and pm_amp on the extracted core.
+     - core_pm_az on the extracted core alone: 67.9, 69.5 and 64.4 degrees at tt, ss_cold and ff_hot (run D), 71.4, 63.9 and 71.2 after R27 (run F). pm_az and pm_amp on the extracted core.
    * - R23
      - The planted circuit fault patched nz_sw, which the drawn core replaces, so it stopped reaching the simulation.
      - serious
      - The fault crosses the Kelvin taps at the core's instance in nz_top. Crossing them at the shunt instead also crosses the nodes where the benches read the input, so the gain stayed +20 and the fault went uncaught.
-     - The faults check: crossed_kelvin_inputs fails the gain row (run D).
+     - The faults check: crossed_kelvin_inputs fails the gain row (runs D and F). The second circuit fault, half_width_bias_diode, is planted in nz_bias, which stays schematic, and moves every bias current and the model's time constant. It fails the gain row (run F). A shorted segment of the bias resistor was tried first and went uncaught, because it raised the active current at tt only to 59.2 uA.
    * - R24
      - Every fF across Cf lowers the gain by 1%.
      - serious
@@ -136,9 +136,19 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - Phase lines coupled unequally into the summing nodes shift every sample's offset by 0.66 uV per aF at ff_hot.
      - serious
      - Each moving line runs beside its complement across the whole switch block, crossing the summing pair at right angles. The first extraction still had AZB beside OUTP over 47 um and beside OUTN hardly at all, which gave -870 uV at tt, and SMPB 0.047 fF nearer INP. The bus now spans the block, keeps AZ and AZB away from OUT and has the quiet CMC and NBIAS next to the OTA.
-     - Offset row on the extracted core (run D). Every phase line couples to INN and INP within 0.0001 fF of each other in the extraction of commit 7703284.
+     - Offset row on the extracted core (run D). Every phase line couples to INN and INP within 0.0001 fF of each other in the extractions of commits 7703284 and 31c255f.
    * - R26
      - Found in the crossing runs. At ss, 0 C and 1.32 V, with the smaller Cc of R20, the first conversion latched its outputs at 0 V: half the second-stage sink sat on NBIAS, which still rose after the preset, the outputs fell, the input common mode followed through the AZ gates and the tail starved.
      - serious
      - The whole second-stage sink sits on CMC, which the hold capacitors pull down with the outputs.
-     - The project's row gain_ss_cold_high_supply: 20.063 extracted (run D).
+     - The project's row gain_ss_cold_high_supply: 20.063 extracted (run D), 19.876 after R27 (run F).
+   * - R27
+     - Found by the first noise estimate (extracted core of commit 943da01): 178, 158 and 206 uV at tt, ss_cold and ff_hot against 150 uV. Most of it was OTA noise stored on Cs as the AZ gates open, with a 6 MHz auto-zero crossover after R20 and noise from the second stage, the nulling resistors and the AZ gates reaching the storing nodes up to about 100 MHz.
+     - serious
+     - Five AZ-mode units a side with 4 um switches, Cc of two units, AZ gates of 1/1.2 um that with Cs limit the noise bandwidth at the storing nodes, and a 5 kohm nulling resistor. The AZ crossover is 1.3 to 2.5 MHz. Six trials on the schematic at ff_hot are in doc/failures.md.
+     - Noise row: 122.1, 105.1 and 139.9 uV (run F), and 134.3 uV at worst over the crossings (ff, 70 C, 1.08 V, run G). pm_az 66.5 degrees at worst and core_pm_az 63.9 (ss_cold, run F), and 63.5 at ss with bcs passives (run G).
+   * - R28
+     - Found in run F. At ss, 0 C and 1.32 V the output common mode of the first conversion after the supplies come up is still 0.74 V at the sampling instant (0.52 V in the second), and that conversion holds 1.1 mV more at 2 mV of input. The gain row of that crossing reads 19.876 against 19.8.
+     - minor
+     - None in this revision. The row is met, and the datasheet lists the case under its known limits.
+     - The project's row gain_ss_cold_high_supply (run F).

@@ -20,6 +20,8 @@ Each entry says what failed, why, and what fixed it. They are in the order they 
 
 **Simulator stall in the start-up stack.** A fast step on the gate or source of the 20 um pull-up stack drove an inner node of the kit model to -1.6 V, and ngspice stopped with "timestep too small" at power-down release (ff, 1.08 V). Every terminal of the stack now sits on a quiet node (VDDA, VSS, SU).
 
+**A shorted bias-resistor segment went uncaught.** Planted as the circuit fault that moves the model's figures, one of the four rppd segments bypassed raised the active current at tt from 39.9 to only 59.2 uA, under the 60 uA row, and the OTA kept its gain. The fault that stands is the reference diode drawn at half width, which puts about four times the design current into every mirror and fails the gain row.
+
 ## OTA and CMFB (nz_ota, nz_cmfb)
 
 **DC gain far below 80 dB.** A plain two-stage gave about 59 dB, because at L = 1 um the input pair has a gm/gds of only about 25 and a 2/1 sink unit has 0.8 uS of output conductance. The input pair is cascoded, with its cascode gate taken from a diode on the tail node so that it follows the input common mode, and so are the second-stage sinks. The gain is now about 80 dB, and at least 74 dB down to 0.22 V out.
@@ -36,7 +38,7 @@ Each entry says what failed, why, and what fixed it. They are in the order they 
 
 **Outputs latched at 0 V at ss, 0 C and 1.32 V.** This showed up in the crossing runs once Cc was cut to 0.75 pF. Half of each second-stage sink sat on NBIAS, which was still rising when the 2 us preset ended. The sinks then outran M5, the output common mode fell, the input common mode followed it through the AZ gates, the tail starved and the outputs went to 0 V. The 1.84 pF Cc had only slowed the fall enough to hide it. The whole sink now sits on CMC, which the hold capacitors pull down with the outputs, so a falling output cuts its own sink. The case is kept as the row gain_ss_cold_high_supply.
 
-**Sampled noise over its limit.** The first noise estimate on the extracted core of commit 943da01 gave 178, 158 and 206 uV at tt, ss_cold and ff_hot against 150 uV. Most of it was OTA noise stored on Cs as the AZ gates open: with Cc and the AZ-mode capacitor at 0.75 pF each (R20) the auto-zero crossover was 6 MHz, and the second stage, the nulling resistors and the 4/0.4 um AZ gates let noise up to about 100 MHz reach the storing nodes. Trials on the schematic at ff_hot, one change added at a time: AZ-mode capacitor of five units with 4 um switches 168 uV, AZ gates 1/0.4 um 155, nulling resistor halved 147, AZ gates 1/0.8 um 140, Cc of two units 135, AZ gates 1/1.2 um 130 (pm_az 69 degrees at ss_cold), and 1/1.6 um 127 (pm_az 66 degrees, not taken). The design now has the 1/1.2 um AZ gates, Cc of two units, an AZ-mode capacitor of five units with 4 um switches and a 5 kohm nulling resistor. The AZ crossover sits at 1.4 to 2.6 MHz, and the smaller AZ gates also put less charge on the summing nodes.
+**Sampled noise over its limit.** The first noise estimate on the extracted core of commit 943da01 gave 178, 158 and 206 uV at tt, ss_cold and ff_hot against 150 uV. Most of it was OTA noise stored on Cs as the AZ gates open: with Cc and the AZ-mode capacitor at 0.75 pF each (R20) the auto-zero crossover was 6 MHz, and the second stage, the nulling resistors and the 4/0.4 um AZ gates let noise up to about 100 MHz reach the storing nodes. Trials on the schematic at ff_hot, one change added at a time: AZ-mode capacitor of five units with 4 um switches 168 uV, AZ gates 1/0.4 um 155, nulling resistor halved 147, AZ gates 1/0.8 um 140, Cc of two units 135, AZ gates 1/1.2 um 130 (pm_az 69 degrees at ss_cold), and 1/1.6 um 127 (pm_az 66 degrees, not taken). The design now has the 1/1.2 um AZ gates, Cc of two units, an AZ-mode capacitor of five units with 4 um switches and a 5 kohm nulling resistor. The AZ crossover sits at 1.3 to 2.5 MHz, and the estimate on the drawn core is 122, 105 and 140 uV (CI run on commit 31c255f).
 
 ## Switch network and conversion benches (nz_sw)
 
