@@ -2,7 +2,7 @@
 
 nahzero measures the current of a solar cell for the perturb-and-observe maximum power point tracker of a harvesting wearable. The cell's return current flows through a 10 Ω rsil shunt inside the macro. On each request the macro powers up, auto-zeroes a fully differential switched-capacitor amplifier, samples both Kelvin ends of the shunt on 2 pF per side and transfers the charge onto 100 fF, so the held output is 20 times the shunt voltage. The system's ADC samples that voltage, and between requests every analog block is gated off, so the average supply current follows the request rate.
 
-Unless a line names another run, the figures come from run F, the CI run (`.ci/run`) on a fresh clone of commit 31c255f with an empty HOME, which ended SIGNOFF PASS for both configurations. In run F every bench simulates the extraction of the drawn core (nz_core, capacitance only), while nz_bias, the drivers and nz_top stay schematics with the kit's pre-layout junction areas and nz_top's estimated wire loads. The crossings of the specification's ranges are in `doc/crossings.md` (run G, `make crossings`) and the transfer sweep in `doc/transfer.md` (run H, `make transfer`), both made outside CI on commit 7a1a44c, whose circuit and layout equal those of 31c255f; the working tree then held only edits of documents.
+Unless a line names another run, the figures come from run F, the CI run (`.ci/run`) on a fresh clone of commit 31c255f with an empty HOME, which ended SIGNOFF PASS for both configurations. In run F every bench simulates the extraction of the drawn core (nz_core, capacitance only), while nz_bias, the drivers and nz_top stay schematics with the kit's pre-layout junction areas and nz_top's estimated wire loads. The crossings of the specification's ranges are in `doc/crossings.md` (run G, `make crossings`) and the transfer sweep in `doc/transfer.md` (run H, `make transfer`), both made outside CI on commit 7a1a44c, whose circuit and layout equal those of 31c255f. The working tree then held only edits of documents.
 
 ## Use in the harvester
 
