@@ -66,7 +66,7 @@ The tests, of the project's own measurements and of the committed netlists:
 
     make test
 
-`.ci/run` builds everything, the drawn core included, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It took 926 s on 8 cores in run F. The crossing runs are `make crossings`, the transfer sweep `make transfer`, and the datasheet's plots `make plots` (after a whole signoff run and the sweep); none of them is part of CI.
+`.ci/run` builds everything, the drawn core included, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It took 926 s on 8 cores in run F, and 1016 s in the last CI run, on a fresh clone of commit c554cd4 with an empty HOME, whose figures equal those of run F value for value. The crossing runs are `make crossings`, the transfer sweep `make transfer`, and the datasheet's plots `make plots` (after a whole signoff run and the sweep); none of them is part of CI.
 
 ## Requirements
 
