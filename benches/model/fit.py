@@ -1,5 +1,6 @@
 """Model bench measurements: the model's parameters from block runs, and its agreement with transistors."""
 
+import bisect
 import collections
 import math
 import os
@@ -134,7 +135,7 @@ def window_mean(time, values, window, step):
         cumulative.append(cumulative[-1] + (time[index] - time[index - 1]) * (values[index] + values[index - 1]) / 2)
 
     def integral(at):
-        index = max(1, min(len(time) - 1, next_index(time, at)))
+        index = max(1, min(len(time) - 1, bisect.bisect_right(time, at)))
         left = index - 1
         span = time[index] - time[left]
         share = (at - time[left]) / span if span else 0.0
@@ -148,17 +149,6 @@ def window_mean(time, values, window, step):
         stop = min(time[-1], moment + window / 2)
         grid.append((moment, (integral(stop) - integral(start)) / (stop - start)))
     return grid
-
-
-def next_index(time, at):
-    low, high = 0, len(time)
-    while low < high:
-        middle = (low + high) // 2
-        if time[middle] <= at:
-            low = middle + 1
-        else:
-            high = middle
-    return low
 
 
 # Agreement
